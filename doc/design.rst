@@ -1,0 +1,286 @@
+Design notes
+============
+
+The preamplifier
+----------------
+
+``floz_preamp`` is the gain stage of the comparator. It is a fully differential telescopic cascode with
+an NMOS input pair, NMOS cascodes, PMOS cascode loads and an NMOS tail. During auto-zero each input is
+tied through a feedback switch to the output of its own half (GP to OM, GM to OP), so the amplifier
+closes unity negative feedback around itself, and each auto-zero capacitor (Caz, 1 pF) stores the
+input common mode minus the amplifier's offset. In compare the gates float on Caz, and the amplifier
+integrates the input difference onto its outputs until the latch is strobed.
+
+The input pair drives the opposite output. GP is the gate of XM1, whose drain (through XM3) is OM, so
+OP rises with GP. This is the polarity convention of the comparator (op rises with INP).
+
+The sizes were chosen by hand, at tt and 27 C, and are the ones in ``cells/floz_preamp.spice``. The
+sizing engine will replace them.
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - description
+   * - GP, GM
+     - input
+     - gates of the input pair, driven through Caz (g+ and g- of the comparator)
+   * - OP, OM
+     - output
+     - differential outputs to the latch (op and om)
+   * - VCM
+     - output
+     - the common-mode reference, for the reset of g+ and g- in later cells
+   * - IBIAS
+     - input
+     - 10 uA reference current sunk by the cell
+   * - VDD, VSS
+     - supply
+     - 3.3 V
+
+Devices
+~~~~~~~
+
+Every device is a thick-oxide ``nfet_g5v0d10v5`` or ``pfet_g5v0d10v5``. NMOS bodies are on VSS and
+PMOS bodies on VDD. W is the total width of a device, in um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - role
+     - W / L (um)
+     - fingers
+     - current (uA)
+   * - XM1, XM2
+     - input pair
+     - 84 / 0.5
+     - 4 separate fingers each, common centroid
+     - 100
+   * - XMD1
+     - dummy fingers at the row ends, all terminals on VSS
+     - 4 x 21 / 0.5
+     - 4
+     - 0
+   * - XM3, XM4
+     - NMOS cascodes
+     - 40 / 0.5
+     - 4
+     - 100
+   * - XM7, XM8
+     - PMOS cascodes
+     - 40 / 0.5
+     - 4
+     - 100
+   * - XM5, XM6
+     - PMOS loads, gates driven by the CMFB
+     - 40 / 1
+     - 4
+     - 100
+   * - XMT
+     - tail, 20 times XMB0
+     - 80 / 1
+     - 8
+     - 200
+   * - XMC1 to XMC4
+     - CMFB difference pairs
+     - 8 / 1
+     - 1
+     - 10
+   * - XMCT1, XMCT2
+     - CMFB tails
+     - 8 / 1
+     - 2
+     - 20
+   * - XMC5
+     - CMFB diode, mirrored 1 to 5 into the loads
+     - 8 / 1
+     - 1
+     - 20
+   * - XMB0
+     - IBIAS diode
+     - 4 / 1
+     - 1
+     - 10
+   * - XMB1, XMB2, XMP0 to XMP2
+     - bias mirrors
+     - 4 / 1
+     - 1
+     - 10
+   * - XMRA, XMRB
+     - CM reference stack (tail replica and input replica)
+     - 20 / 1 and 8.4 / 0.5
+     - 4 and 1
+     - 10
+   * - XMCA, XMCB
+     - NMOS cascode bias stack
+     - 2.5 / 2 and 4 / 0.5
+     - 1
+     - 10
+   * - XMPC
+     - PMOS cascode bias diode
+     - 1.5 / 3
+     - 1
+     - 10
+
+Bias and common mode
+~~~~~~~~~~~~~~~~~~~~
+
+IBIAS enters the diode XMB0, which sets the tail, the two CMFB tails and three 10 uA branches. The
+common-mode reference VCM is the top of a stack of two diodes carrying 10 uA. XMRB has the current
+density of the input pair and XMRA sits where the tail node sits, so VCM is the common mode at which the
+input pair would run with its tail node at the same voltage as the middle of the stack. In auto-zero the
+input and output common modes are the same node, so VCM sets both.
+
+The NMOS cascode bias comes from a second stack. XMCB has the cascode's current density and stands on
+XMCA, a long narrow diode with a larger overdrive than XMRA. The difference of the two bottom diodes
+sets the drain-source voltage of the input pair at about 0.4 V. The PMOS cascode bias is one diode,
+XMPC, with a large overdrive, so the loads keep about 0.75 V across them at 27 C.
+
+We chose a continuous CMFB with two difference pairs over a switched-capacitor one. The preamplifier
+must hold its common mode in compare as well as in auto-zero, with no phase of its own to refresh a
+switched-capacitor CMFB, and the device list has no resistor to sense the common mode with. The two
+pairs compare OP and OM with VCM, and their reference sides feed the diode XMC5, whose gate drives the
+loads. The CMFB draws 40 uA.
+
+Hand calculation
+----------------
+
+The device parameters below come from the operating point of each device in the circuit at tt and
+27 C (ngspice .op), which stands in for the gm/ID tables until they exist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - value at tt, 27 C
+   * - input pair
+     - ID 107 uA, gm 1.78 mS, gm/ID 16.7, gds 100 uS at VDS 0.37 V
+   * - NMOS cascode
+     - gm + gmb 1.71 mS, gds 65 uS
+   * - PMOS load and cascode
+     - load gds 15 uS, cascode gm + gmb 1.05 mS, cascode gds 41 uS
+   * - input capacitance Cin
+     - cgg 68.6 fF plus the Miller part of cgd (1.8 fF times 2.04), about 72 fF
+   * - alpha = Caz/(Caz + Cin + Cpar)
+     - 0.92 with 20 fF of wiring
+   * - output resistance
+     - NMOS side (1.71 mS / 65 uS) x 10 kOhm = 263 kOhm, PMOS side (1.05 mS / 41 uS) x 67 kOhm =
+       1.71 MOhm, together 228 kOhm
+   * - DC gain gm1 Rout
+     - 406, 52.2 dB
+   * - output node Co
+     - latch input 30 fF, drains about 30 fF, CMFB gate 15 fF, overlaps about 10 fF, so 85 fF
+   * - load in auto-zero
+     - Caz 1 pF, Cin 72 fF and Co, so 1.16 pF
+   * - unity-gain frequency gm1 / (2 pi CL)
+     - 245 MHz
+   * - phase margin
+     - 86.7 deg from the 500 Ohm switch in series with Caz, less 4.4 deg from the cascode pole at
+       (gm3 + gmb3)/(2 pi 85 fF) = 3.2 GHz, so 82 deg
+   * - auto-zero settling
+     - tau = 1/(2 pi 245 MHz) = 0.65 ns. After a saturating compare the output charge is shared with
+       Caz when the switch closes, which leaves about 0.18 V of error, so 0.1 % of the 1.6 V output
+       step takes ln(180/1.6) tau = 3.1 ns
+   * - gain at strobe, 6.25 ns into compare
+     - alpha gm1 Rout (1 - exp(-6.25 ns / (Rout Co))), so 102
+   * - supply current
+     - tail 200, CMFB 40, bias 50 (XMB0 to XMB2, XMP1, XMP2), so 290 uA
+
+The input pair reads gm/ID 16.7 rather than 15, and its gate capacitance is far below the first-cut
+figure of 0.25 pF, because at L 0.5 um and this inversion level the thick-oxide device needs only 84 um
+of width for 1.8 mS. alpha is therefore 0.92, well above the 0.7 that the review asked for (R6).
+
+The DC gain is set by the input device's own output resistance. XM1 sees only 0.37 V across it, where
+its gds is 100 uS, so the NMOS side of the output resistance is 263 kOhm and the gain is about 400. A
+loop gain of 400 leaves 0.25 % of the amplifier's offset after auto-zero, which is far below the
+offset budget, so we kept L at 0.5 um for the input capacitance.
+
+Output common-mode window
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In auto-zero the output common mode VCMI is also the input common mode. It must leave every device of
+the stack in saturation with some margin, and it must let the feedback switches conduct. The worst
+saturation voltage of each device over the five corners at 125 C, from the same operating points, is
+0.24 V for the tail, 0.12 V for the input pair, 0.16 V for the NMOS cascode, 0.28 V for the PMOS
+cascode and 0.38 V for the load. The bench subtracts these from the drain-source voltages and reports
+the least margin as ``headroom_v``, which must stay above 0.1 V.
+
+The window for VCMI itself runs from 1.3 V to 2.4 V. The lower end is the input pair's VGS at 125 C
+(about 0.95 V) plus the tail's saturation voltage and 0.15 V of margin. The upper end leaves 0.9 V of
+gate drive to the NMOS device of a feedback transmission gate at 3.3 V. VCMI follows the two diodes of
+the reference, so it moves by about -4 mV/K. At 27 C it is 1.86 V, and it spans 1.44 V to 2.20 V over
+the corners and temperatures.
+
+Note that at 2.2 V an NMOS switch alone has little gate drive left, so the feedback switches must be
+transmission gates or PMOS devices. This is a requirement on ``floz_switches``.
+
+Testbench and rows
+------------------
+
+``benches/preamp.sp`` holds two copies of the cell. The loop copy sits in the auto-zero connection
+with 1 pF of Caz, 500 Ohm feedback resistors and 30 fF of latch load on each output. Its operating
+point gives the supply current (with the 10 uA of IBIAS drawn from the same VDD), the output common mode
+and the drain-source voltages, and its loop gain is found with two AC runs, one with a series voltage
+injected at the feedback path and one with a shunt current. The two ratios Tv and Ti give the loop gain
+T = (Tv Ti - 1)/(Tv + Ti + 2), with no break in the DC path and the loading of both sides kept. The step
+copy runs auto-zero, compare with +1 mV for 6.25 ns and then +100 mV, and auto-zero again. It gives the
+gain at strobe and the settling time after the saturating compare.
+
+``tests/py/test_preamp_bench.py`` runs the same bench on a linear stand-in of the cell and holds every
+figure to a second calculation. The loop gain, unity-gain frequency and phase margin are compared with
+the closed-form loop gain of the stand-in, and the gain at strobe and the settling time with a scipy
+integration of the same switched linear circuit.
+
+The project's own rows are in ``signoff/azcomp.toml``. They hold at the five process corners and at
+-40, 27 and 125 C, on the extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - figure
+     - limit
+     - where the limit comes from
+   * - preamp_settle
+     - az_settle_ns
+     - at most 11 ns
+     - auto-zero must settle to 0.1 % within slots 0 and 1 (12.5 ns) less the phase gaps
+   * - preamp_gain
+     - dc_gain_db
+     - at least 40 dB
+     - 1 % of a 10 mV amplifier offset left after auto-zero
+   * - preamp_ugf
+     - ugf_mhz
+     - at least 101 MHz
+     - seven time constants within 11 ns
+   * - preamp_pm
+     - pm_deg
+     - at least 60 deg
+     - settling without ringing
+   * - preamp_gain_strobe
+     - gain_strobe
+     - at least 40
+     - a latch pair of 16 mV sigma, divided by alpha times this gain, stays under 0.5 mV
+   * - preamp_cm
+     - vcm_out_v
+     - 1.3 V to 2.4 V
+     - the common-mode window above
+   * - preamp_headroom
+     - headroom_v
+     - at least 0.1 V
+     - the saturation margins above
+   * - preamp_current
+     - idd_ua
+     - at most 340 uA
+     - the comparator's 600 uA, less 40 uA for the latch, 130 uA for the phase buffers and 90 uA of
+       spread
+
+Results
+-------
+
+RESULTS_PLACEHOLDER

@@ -1,0 +1,4 @@
+* sizes parser: no fingers
+.subckt sizes_bad A B VSS
+XM1 A B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=0 m=1
+.ends sizes_bad
