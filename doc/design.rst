@@ -205,15 +205,15 @@ Output common-mode window
 
 In auto-zero the output common mode VCMI is also the input common mode. It must leave every device of
 the stack in saturation with some margin, and it must let the feedback switches conduct. The worst
-saturation voltage of each device over the five corners at 125 C, from the same operating points, is
+saturation voltage of each device at ss and ff and 125 C, from the same kind of operating point, is
 0.24 V for the tail, 0.12 V for the input pair, 0.16 V for the NMOS cascode, 0.28 V for the PMOS
 cascode and 0.38 V for the load. The bench subtracts these from the drain-source voltages and reports
 the least margin as ``headroom_v``, which must stay above 0.1 V.
 
 The window for VCMI itself runs from 1.3 V to 2.4 V. The lower end is the input pair's VGS at 125 C
-(about 0.95 V) plus the tail's saturation voltage and 0.15 V of margin. The upper end leaves 0.9 V of
+(about 0.9 V) plus the tail's saturation voltage (0.24 V) and 0.15 V of margin. The upper end leaves 0.9 V of
 gate drive to the NMOS device of a feedback transmission gate at 3.3 V. VCMI follows the two diodes of
-the reference, so it moves by about -4 mV/K. At 27 C it is 1.86 V, and it spans 1.44 V to 2.20 V over
+the reference, so it moves by about -4 mV/K. At 27 C it is 1.86 V, and it spans 1.45 V to 2.21 V over
 the corners and temperatures.
 
 Note that at 2.2 V an NMOS switch alone has little gate drive left, so the feedback switches must be
@@ -222,14 +222,18 @@ transmission gates or PMOS devices. This is a requirement on ``floz_switches``.
 Testbench and rows
 ------------------
 
-``benches/preamp.sp`` holds two copies of the cell. The loop copy sits in the auto-zero connection
-with 1 pF of Caz, 500 Ohm feedback resistors and 30 fF of latch load on each output. Its operating
-point gives the supply current (with the 10 uA of IBIAS drawn from the same VDD), the output common mode
-and the drain-source voltages, and its loop gain is found with two AC runs, one with a series voltage
-injected at the feedback path and one with a shunt current. The two ratios Tv and Ti give the loop gain
-T = (Tv Ti - 1)/(Tv + Ti + 2), with no break in the DC path and the loading of both sides kept. The step
-copy runs auto-zero, compare with +1 mV for 6.25 ns and then +100 mV, and auto-zero again. It gives the
-gain at strobe and the settling time after the saturating compare.
+Two testbenches hold the cell in the comparator's connections. ``benches/preamp_loop.sp`` keeps it in
+auto-zero with 1 pF of Caz on each input, 500 Ohm feedback resistors for the switches and 30 fF of latch
+load on each output. Its operating point gives the supply current (with the 10 uA of IBIAS drawn from
+the same VDD), the output common mode and the drain-source voltages. Its loop gain comes from two AC
+runs, one with a series voltage injected in the feedback path and one with a shunt current. The two
+ratios Tv and Ti give the loop gain T = (Tv Ti - 1)/(Tv + Ti + 2), with the DC path unbroken and the
+loading of both sides kept. ``benches/preamp_step.sp`` runs auto-zero, then compare with +1 mV for
+6.25 ns and +100 mV after that, then auto-zero again, with ideal switches of 500 Ohm. It gives the gain
+at strobe and the settling time after the saturating compare. The two benches were one deck at first,
+but every time step of the transient then solved the idle loop copy too, and a run on the extracted
+netlist took 142 s. Split, and with a 20 ps step, they take 6.6 s and 15.6 s at tt and 27 C with the
+same figures to three digits.
 
 ``tests/py/test_preamp_bench.py`` runs the same bench on a linear stand-in of the cell and holds every
 figure to a second calculation. The loop gain, unity-gain frequency and phase margin are compared with
@@ -283,4 +287,141 @@ The project's own rows are in ``signoff/azcomp.toml``. They hold at the five pro
 Results
 -------
 
-RESULTS_PLACEHOLDER
+The figures below come from ``signoff sim signoff/azcomp.toml preamp_loop`` and ``preamp_step`` at
+tt and 27 C, once with ``--schematic`` and once on the extracted netlist, and from the whole
+``signoff run signoff/azcomp.toml`` inside ``make test`` for the corners. Both were run on the tree of
+the commit that added this table. The extracted netlist has 1640 resistors and 402 fF of wiring
+capacitance, and the cell's bounding box is 35.07 um by 89.01 um (3122 um2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure at tt, 27 C
+     - hand
+     - schematic
+     - extracted
+   * - DC loop gain (dB)
+     - 52.2
+     - 52.6
+     - 52.7
+   * - unity-gain frequency (MHz)
+     - 245
+     - 214
+     - 201
+   * - phase margin (deg)
+     - 82
+     - 82.1
+     - 76.1
+   * - gain at strobe (V/V)
+     - 102
+     - 94.2
+     - 66.6
+   * - auto-zero settling to 0.1 % (ns)
+     - 3.1
+     - 1.77
+     - 1.55
+   * - output common mode (V)
+     - 1.86
+     - 1.857
+     - 1.866
+   * - supply current with IBIAS (uA)
+     - 290
+     - 297.5
+     - 293.7
+
+The hand figures track the schematic within 15 %, except the settling time, which the hand estimate
+overstates because the charge sharing at the switch closure leaves less error than the 0.18 V assumed.
+The extracted gain at strobe is a third lower than the schematic's. The hand-sized netlist gives no
+junction areas (AD, AS, PD, PS), so the schematic simulation leaves out the drain junctions, while the
+extracted netlist has them and the output wiring as well. Fitting the extracted gain at strobe gives
+about 140 fF on each output instead of the 85 fF of the hand calculation. The sizing engine must
+therefore write junction areas, or its predictions of the gain at strobe and the settling will be
+optimistic.
+
+Over the corners
+~~~~~~~~~~~~~~~~
+
+Every row holds at the five process corners and three temperatures on the extracted netlist. The
+worst values are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - worst, extracted
+     - where
+     - limit
+   * - preamp_settle
+     - 3.55 ns
+     - sf, 125 C
+     - at most 11 ns
+   * - preamp_gain
+     - 48.4 dB
+     - sf, 125 C
+     - at least 40 dB
+   * - preamp_ugf
+     - 151 MHz
+     - sf, 125 C
+     - at least 101 MHz
+   * - preamp_pm
+     - 73.5 deg
+     - fs, -40 C
+     - at least 60 deg
+   * - preamp_gain_strobe
+     - 46.6
+     - sf, 125 C
+     - at least 40
+   * - preamp_cm
+     - 1.45 V and 2.21 V
+     - sf, 125 C and fs, -40 C
+     - 1.3 V to 2.4 V
+   * - preamp_headroom
+     - 0.153 V
+     - fs, -40 C
+     - at least 0.1 V
+   * - preamp_current
+     - 302 uA
+     - fs, -40 C
+     - at most 340 uA
+
+The output common mode and the least headroom margin at each point are given below, from the same
+run. The window holds at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - VCMI at -40, 27, 125 C (V)
+     - least headroom margin at -40, 27, 125 C (V)
+   * - tt
+     - 2.02, 1.87, 1.64
+     - 0.18, 0.24, 0.32
+   * - ss
+     - 2.11, 1.96, 1.74
+     - 0.18, 0.24, 0.32
+   * - ff
+     - 1.92, 1.77, 1.55
+     - 0.18, 0.24, 0.25
+   * - sf
+     - 1.83, 1.67, 1.45
+     - 0.19, 0.25, 0.18
+   * - fs
+     - 2.21, 2.06, 1.84
+     - 0.15, 0.19, 0.25
+
+The gain at strobe has the least margin. It falls with temperature as gm falls, and at sf and 125 C it
+is 46.6 against the limit of 40. The latch will be sized for this value, not for the typical one.
+
+Run time
+~~~~~~~~
+
+We ran ``.ci/run`` on a fresh clone, with an empty HOME and pinned to two cores (``taskset -c 0,1``),
+on the tree of the commit that added this section. ``make test`` took 230 s, of which the whole
+``signoff run`` took 217 s. Inside it, the spec check took 199 s for the 30 runs of the two preamplifier
+benches on the extracted netlist, drc 10 s, pex 12 s, lvs 3 s and the planted diffusion-spacing fault
+17 s. The same ``make test`` took 78 s on eight cores.
+
+One run of each bench on the extracted netlist at tt and 27 C, alone on one core, took 6.6 s for
+``preamp_loop`` and 15.6 s for ``preamp_step``, so the fifteen points cost about 330 core-seconds. The
+plan budgets 5400 core-seconds for the whole comparator, and the preamplifier's own rows take about
+6 % of it.

@@ -93,19 +93,23 @@ proc netlist_sizes::instance {card where} {
         nf [dict get $sizes nf] m [dict get $sizes m]]
 }
 
-# Instances of one subcircuit, keyed by name in netlist order.
-# Each value holds nets (d g s b), model, w (total, um), l (um), nf and m.
-proc netlist_sizes::read {path subcircuit} {
+# Cards of a netlist file
+proc netlist_sizes::file_cards {path} {
     if {[catch {open $path r} channel]} {
         error "$path: cannot be read"
     }
     set text [::read $channel]
     close $channel
-
     if {[catch {cards $text} cards]} {
         error "$path: $cards"
     }
+    return $cards
+}
 
+# Instances of one subcircuit, keyed by name in netlist order.
+# Each value holds nets (d g s b), model, w (total, um), l (um), nf and m.
+proc netlist_sizes::read {path subcircuit} {
+    set cards [file_cards $path]
     set devices [dict create]
     set inside 0
     set found 0
@@ -149,14 +153,7 @@ proc netlist_sizes::read {path subcircuit} {
 
 # Ports of one subcircuit in order
 proc netlist_sizes::ports {path subcircuit} {
-    if {[catch {open $path r} channel]} {
-        error "$path: cannot be read"
-    }
-    set text [::read $channel]
-    close $channel
-    if {[catch {cards $text} cards]} {
-        error "$path: $cards"
-    }
+    set cards [file_cards $path]
     foreach card $cards {
         set words [regexp -all -inline {\S+} $card]
         if {[string equal -nocase [lindex $words 0] .subckt] && [string equal -nocase [lindex $words 1] $subcircuit]} {
