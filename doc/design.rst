@@ -165,7 +165,8 @@ The device parameters below come from the operating point of each device in the 
    * - PMOS load and cascode
      - load gds 15 uS, cascode gm + gmb 1.05 mS, cascode gds 41 uS
    * - input capacitance Cin
-     - cgg 68.6 fF plus the Miller part of cgd (1.8 fF times 2.04), about 72 fF
+     - cgg 68.6 fF plus the Miller part of cgd (1.8 fF times the gain of 1.04 to the cascode node),
+       about 70 fF
    * - alpha = Caz/(Caz + Cin + Cpar)
      - 0.92 with 20 fF of wiring
    * - output resistance
@@ -176,7 +177,7 @@ The device parameters below come from the operating point of each device in the 
    * - output node Co
      - latch input 30 fF, drains about 30 fF, CMFB gate 15 fF, overlaps about 10 fF, so 85 fF
    * - load in auto-zero
-     - Caz 1 pF, Cin 72 fF and Co, so 1.16 pF
+     - Caz 1 pF, Cin 70 fF and Co, so 1.16 pF
    * - unity-gain frequency gm1 / (2 pi CL)
      - 245 MHz
    * - phase margin
@@ -213,7 +214,7 @@ the least margin as ``headroom_v``, which must stay above 0.1 V.
 The window for VCMI itself runs from 1.3 V to 2.4 V. The lower end is the input pair's VGS at 125 C
 (about 0.9 V) plus the tail's saturation voltage (0.24 V) and 0.15 V of margin. The upper end leaves 0.9 V of
 gate drive to the NMOS device of a feedback transmission gate at 3.3 V. VCMI follows the two diodes of
-the reference, so it moves by about -4 mV/K. At 27 C it is 1.86 V, and it spans 1.45 V to 2.21 V over
+the reference, so it moves by about -2.3 mV/K. At 27 C it is 1.86 V, and it spans 1.45 V to 2.21 V over
 the corners and temperatures.
 
 Note that at 2.2 V an NMOS switch alone has little gate drive left, so the feedback switches must be
@@ -235,8 +236,8 @@ but every time step of the transient then solved the idle loop copy too, and a r
 netlist took 142 s. Split, and with a 20 ps step, they take 6.6 s and 15.6 s at tt and 27 C with the
 same figures to three digits.
 
-``tests/py/test_preamp_bench.py`` runs the same bench on a linear stand-in of the cell and holds every
-figure to a second calculation. The loop gain, unity-gain frequency and phase margin are compared with
+``tests/py/test_preamp_bench.py`` runs both benches on a linear stand-in of the cell and holds the
+figure of every row to a second calculation. The loop gain, unity-gain frequency and phase margin are compared with
 the closed-form loop gain of the stand-in, and the gain at strobe and the settling time with a scipy
 integration of the same switched linear circuit.
 
@@ -290,7 +291,7 @@ Results
 The figures below come from ``signoff sim signoff/azcomp.toml preamp_loop`` and ``preamp_step`` at
 tt and 27 C, once with ``--schematic`` and once on the extracted netlist, and from the whole
 ``signoff run signoff/azcomp.toml`` inside ``make test`` for the corners. Both were run on the tree of
-the commit that added this table. The extracted netlist has 1640 resistors and 402 fF of wiring
+commit 9aaec2f. The extracted netlist has 1640 resistors and 402 fF of wiring
 capacitance, and the cell's bounding box is 35.07 um by 89.01 um (3122 um2).
 
 .. list-table::
@@ -330,7 +331,8 @@ capacitance, and the cell's bounding box is 35.07 um by 89.01 um (3122 um2).
      - 293.7
 
 The hand figures track the schematic within 15 %, except the settling time, which the hand estimate
-overstates because the charge sharing at the switch closure leaves less error than the 0.18 V assumed.
+puts at about twice the simulated value. The likely cause is the 0.18 V of error assumed after the
+charge sharing at the switch closure, which we have not checked further.
 The extracted gain at strobe is a third lower than the schematic's. The hand-sized netlist gives no
 junction areas (AD, AS, PD, PS), so the schematic simulation leaves out the drain junctions, while the
 extracted netlist has them and the output wiring as well. Fitting the extracted gain at strobe gives
@@ -416,7 +418,7 @@ Run time
 ~~~~~~~~
 
 We ran ``.ci/run`` on a fresh clone, with an empty HOME and pinned to two cores (``taskset -c 0,1``),
-on the tree of the commit that added this section. ``make test`` took 230 s, of which the whole
+on commit 9aaec2f. ``make test`` took 230 s, of which the whole
 ``signoff run`` took 217 s. Inside it, the spec check took 199 s for the 30 runs of the two preamplifier
 benches on the extracted netlist, drc 10 s, pex 12 s, lvs 3 s and the planted diffusion-spacing fault
 17 s. The same ``make test`` took 78 s on eight cores.
