@@ -220,6 +220,39 @@ the corners and temperatures.
 Note that at 2.2 V an NMOS switch alone has little gate drive left, so the feedback switches must be
 transmission gates or PMOS devices. This is a requirement on ``floz_switches``.
 
+Layout
+------
+
+``layout/floz_preamp.tcl`` draws the cell in Magic from the kit's device generators and reads W, L, nf
+and m of every device from ``cells/floz_preamp.spice``, so a new sizing redraws it. ``make layout``
+writes ``build/gds/floz_preamp.gds``. The cell is 35.07 um wide and 89.01 um tall.
+
+The input pair sits in the middle in two rows, ABBA over BAAB, with a dummy finger at each row end
+whose drain, gate and source are tied to VSS. The NMOS cascodes and the CMFB devices stand in columns on
+either side of the pair, mirrored about its vertical axis. The tail is below the pair on the same axis,
+with the NMOS bias devices on either side. All PMOS devices share one n-well at the top, inside an n-tap
+ring on VDD, with the loads and cascodes in a mirrored row (XM5 XM7, XM8 XM6) and the PMOS bias
+devices above them. One p-tap ring on VSS surrounds the cell. Two more p-tap lines run between the side
+columns and the pair, because Magic's latch-up rule (LU.2) wants every n-diffusion within 15 um of a
+p-tap and the outer ring alone left the middle of the pair too far away.
+
+OP and OM, Y1 and Y2, and CS1 and CS2 are routed as exact mirror images. GP and GM are point-symmetric
+about the centre of the pair, since a left-right mirror maps each device of an ABBA row onto itself.
+X1, X2 and the tail node are not mirrored, and their extracted wiring capacitances differ (35.9 fF on
+X1 against 38.8 fF on X2). The small systematic offset that this gives is stored with the rest in
+auto-zero. Metal3 and metal4 are used inside the cell, which the top level must respect when it routes
+or places the MIM capacitors over it. Every port is labelled once on metal1 or metal2.
+
+The generator refuses a size it cannot draw, with a message that names the device. A finger width must
+fall on the 10 nm grid, multi-finger devices need fingers of at least about 1.13 um, and the input pair
+must have nf times m a multiple of four. ``tests/tcl/netlist_sizes.test`` holds the netlist reader to
+its good and bad cases in ``tests/cases/``.
+
+The kit's ``gencell`` names device cells by a short hash of their parameters, and two different sizes
+(W 8 with one finger and W 4 with two) got the same name, so the second device was drawn into the first
+one's cell. The generator therefore names every device cell by its sizes. Magic also exits with status 0
+after an error inside a script, so the generator catches every error and exits with status 1.
+
 Testbench and rows
 ------------------
 
