@@ -34,7 +34,7 @@ let vsd_casp_v = v(xdut.y1)-v(om)
 let vsd_load_v = v(vdd)-v(xdut.y1)
 print idd_ua vcm_out_v vcm_ref_v
 print vds_tail_v vds_in_v vds_casn_v vsd_casp_v vsd_load_v
-* least margin over the worst saturation voltage of each device (ss and ff at 125 C)
+* least margin over the worst saturation voltage of each device, from preamp_devices at 125 C
 let margin_tail = vds_tail_v-0.24
 let margin_in = vds_in_v-0.12
 let margin_casn = vds_casn_v-0.16

@@ -150,8 +150,9 @@ loads. The CMFB draws 40 uA.
 Hand calculation
 ----------------
 
-The device parameters below come from the operating point of each device in the circuit at tt and
-27 C (ngspice .op), which stands in for the gm/ID tables until they exist.
+The device parameters below come from the operating point of each device in the auto-zero connection
+at tt and 27 C, printed by ``signoff sim signoff/azcomp.toml preamp_devices --schematic --corner tt``
+(``benches/preamp_devices.sp``). They stand in for the gm/ID tables until those exist.
 
 .. list-table::
    :header-rows: 1
@@ -159,45 +160,45 @@ The device parameters below come from the operating point of each device in the 
    * - quantity
      - value at tt, 27 C
    * - input pair
-     - ID 107 uA, gm 1.78 mS, gm/ID 16.7, gds 100 uS at VDS 0.37 V
+     - ID 104 uA, gm 1.74 mS, gm/ID 16.8, gds 98 uS at VDS 0.37 V
    * - NMOS cascode
-     - gm + gmb 1.71 mS, gds 65 uS
+     - gm + gmb 1.67 mS, gds 62 uS
    * - PMOS load and cascode
-     - load gds 15 uS, cascode gm + gmb 1.05 mS, cascode gds 41 uS
+     - load gds 14 uS, cascode gm + gmb 1.02 mS, cascode gds 40 uS
    * - input capacitance Cin
-     - cgg 68.6 fF plus the Miller part of cgd (1.8 fF times the gain of 1.04 to the cascode node),
-       about 70 fF
+     - cgg 68.7 fF plus the Miller part of cgd (1.9 fF times the gain of 1.04 to the cascode node),
+       about 71 fF
    * - alpha = Caz/(Caz + Cin + Cpar)
      - 0.92 with 20 fF of wiring
    * - output resistance
-     - NMOS side (1.71 mS / 65 uS) x 10 kOhm = 263 kOhm, PMOS side (1.05 mS / 41 uS) x 67 kOhm =
-       1.71 MOhm, together 228 kOhm
+     - NMOS side (1.67 mS / 62 uS) x 10.2 kOhm = 273 kOhm, PMOS side (1.02 mS / 40 uS) x 71 kOhm =
+       1.82 MOhm, together 237 kOhm
    * - DC gain gm1 Rout
-     - 406, 52.2 dB
+     - 413, 52.3 dB
    * - output node Co
      - latch input 30 fF, drains about 30 fF, CMFB gate 15 fF, overlaps about 10 fF, so 85 fF
    * - load in auto-zero
-     - Caz 1 pF, Cin 70 fF and Co, so 1.16 pF
+     - Caz 1 pF, Cin 71 fF and Co, so 1.16 pF
    * - unity-gain frequency gm1 / (2 pi CL)
-     - 245 MHz
+     - 240 MHz
    * - phase margin
-     - 86.7 deg from the 500 Ohm switch in series with Caz, less 4.4 deg from the cascode pole at
-       (gm3 + gmb3)/(2 pi 85 fF) = 3.2 GHz, so 82 deg
+     - 86.8 deg from the 500 Ohm switch in series with Caz, less 4.4 deg from the cascode pole at
+       (gm3 + gmb3)/(2 pi 85 fF) = 3.1 GHz, so 82 deg
    * - auto-zero settling
-     - tau = 1/(2 pi 245 MHz) = 0.65 ns. After a saturating compare the output charge is shared with
+     - tau = 1/(2 pi 240 MHz) = 0.67 ns. After a saturating compare the output charge is shared with
        Caz when the switch closes, which leaves about 0.18 V of error, so 0.1 % of the 1.6 V output
-       step takes ln(180/1.6) tau = 3.1 ns
+       step takes ln(180/1.6) tau = 3.2 ns
    * - gain at strobe, 6.25 ns into compare
-     - alpha gm1 Rout (1 - exp(-6.25 ns / (Rout Co))), so 102
+     - alpha gm1 Rout (1 - exp(-6.25 ns / (Rout Co))), so 101
    * - supply current
      - tail 200, CMFB 40, bias 50 (XMB0 to XMB2, XMP1, XMP2), so 290 uA
 
-The input pair reads gm/ID 16.7 rather than 15, and its gate capacitance is far below the first-cut
+The input pair reads gm/ID 16.8 rather than 15, and its gate capacitance is far below the first-cut
 figure of 0.25 pF, because at L 0.5 um and this inversion level the thick-oxide device needs only 84 um
-of width for 1.8 mS. alpha is therefore 0.92, well above the 0.7 that the review asked for (R6).
+of width for 1.74 mS. alpha is therefore 0.92, well above the 0.7 that the review asked for (R6).
 
 The DC gain is set by the input device's own output resistance. XM1 sees only 0.37 V across it, where
-its gds is 100 uS, so the NMOS side of the output resistance is 263 kOhm and the gain is about 400. A
+its gds is 98 uS, so the NMOS side of the output resistance is 273 kOhm and the gain is about 400. A
 loop gain of 400 leaves 0.25 % of the amplifier's offset after auto-zero, which is far below the
 offset budget, so we kept L at 0.5 um for the input capacitance.
 
@@ -206,9 +207,10 @@ Output common-mode window
 
 In auto-zero the output common mode VCMI is also the input common mode. It must leave every device of
 the stack in saturation with some margin, and it must let the feedback switches conduct. The worst
-saturation voltage of each device at ss and ff and 125 C, from the same kind of operating point, is
-0.24 V for the tail, 0.12 V for the input pair, 0.16 V for the NMOS cascode, 0.28 V for the PMOS
-cascode and 0.38 V for the load. The bench subtracts these from the drain-source voltages and reports
+saturation voltage of each device over the five corners at 125 C comes from the same bench
+(``--corner X --at temp=125``), and falls at ss every time: 0.222 V for the tail, 0.114 V for the input
+pair, 0.149 V for the NMOS cascode, 0.269 V for the PMOS cascode and 0.369 V for the load. We round
+these up to 0.24, 0.12, 0.16, 0.28 and 0.38 V. The bench subtracts these from the drain-source voltages and reports
 the least margin as ``headroom_v``, which must stay above 0.1 V.
 
 The window for VCMI itself runs from 1.3 V to 2.4 V. The lower end is the input pair's VGS at 125 C
@@ -321,10 +323,10 @@ The project's own rows are in ``signoff/azcomp.toml``. They hold at the five pro
 Results
 -------
 
-The figures below come from ``signoff sim signoff/azcomp.toml preamp_loop`` and ``preamp_step`` at
-tt and 27 C, once with ``--schematic`` and once on the extracted netlist, and from the whole
-``signoff run signoff/azcomp.toml`` inside ``make test`` for the corners. Both were run on the tree of
-commit 9aaec2f. The extracted netlist has 1640 resistors and 402 fF of wiring
+The schematic column comes from ``signoff sim signoff/azcomp.toml preamp_loop --schematic --corner tt``
+and the same for ``preamp_step``. The extracted column and the corner tables come from the whole
+``signoff run signoff/azcomp.toml`` inside ``make test``. Both were run on the tree of commit 9aaec2f,
+whose cell, layout and bench circuits are unchanged since. The extracted netlist has 1640 resistors and 402 fF of wiring
 capacitance, and the cell's bounding box is 35.07 um by 89.01 um (3122 um2).
 
 .. list-table::
@@ -335,11 +337,11 @@ capacitance, and the cell's bounding box is 35.07 um by 89.01 um (3122 um2).
      - schematic
      - extracted
    * - DC loop gain (dB)
-     - 52.2
+     - 52.3
      - 52.6
      - 52.7
    * - unity-gain frequency (MHz)
-     - 245
+     - 240
      - 214
      - 201
    * - phase margin (deg)
@@ -347,11 +349,11 @@ capacitance, and the cell's bounding box is 35.07 um by 89.01 um (3122 um2).
      - 82.1
      - 76.1
    * - gain at strobe (V/V)
-     - 102
+     - 101
      - 94.2
      - 66.6
    * - auto-zero settling to 0.1 % (ns)
-     - 3.1
+     - 3.2
      - 1.77
      - 1.55
    * - output common mode (V)
@@ -456,7 +458,7 @@ on commit 9aaec2f. ``make test`` took 230 s, of which the whole
 benches on the extracted netlist, drc 10 s, pex 12 s, lvs 3 s and the planted diffusion-spacing fault
 17 s. The same ``make test`` took 78 s on eight cores.
 
-One run of each bench on the extracted netlist at tt and 27 C, alone on one core, took 6.6 s for
+One run of each bench on the extracted netlist at tt and 27 C, with one ngspice thread, took 6.6 s for
 ``preamp_loop`` and 15.6 s for ``preamp_step``, so the fifteen points cost about 330 core-seconds. The
 plan budgets 5400 core-seconds for the whole comparator, and the preamplifier's own rows take about
 6 % of it.
