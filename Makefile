@@ -1,9 +1,23 @@
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS = floz_preamp
+SPEC = specs/azcomp.tcl
 
-.PHONY: all layout signoff test clean
+.PHONY: all tables size cells check layout signoff test clean
 
 all: layout signoff
+
+tables:
+	./floz tables
+
+size:
+	./floz size $(SPEC)
+
+# the generated netlists replace the committed ones
+cells: size
+	cp $(CELLS:%=build/cells/%.spice) cells/
+
+check:
+	./floz check $(SPEC)
 
 layout: $(CELLS:%=build/gds/%.gds)
 

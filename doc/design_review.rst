@@ -50,17 +50,19 @@ Findings of the design review
    * - R5
      - high
      - ``floz size`` wrote into ``cells/``, so the rebuilt comparison compared a folder with itself.
-     - ``floz size`` writes ``build/cells/``, and a ``[[rebuilt]]`` entry compares it with ``cells/``.
-     - The ``[[rebuilt]]`` entry is in ``signoff/azcomp.toml``. ``floz size`` is not built yet, so
-       the item is open under ``azcomp:rebuilt``.
+     - ``floz size`` writes ``build/cells/``, ``make cells`` copies to ``cells/``, and a ``[[rebuilt]]``
+       entry compares the two. The generated header names the spec file but no date or folder.
+     - The ``[[rebuilt]]`` item of ``signoff/azcomp.toml``, after ``floz size`` in every test run, and
+       the ``writes-both`` and ``same-twice`` cases of ``tests/tcl/size.test``.
    * - R6
      - high
      - A large thick-oxide input pair gives alpha = Caz/(Caz + Cin) of about 0.28, and noise and gain
        at strobe miss.
-     - The input pair is at L 0.5 um and a gm/ID near 15. In ``floz_preamp`` its gate capacitance is
-       about 0.07 pF, so alpha is about 0.9 before wiring (``doc/design.rst``).
-     - The hand calculation in ``doc/design.rst``. The noise row and its second simulation with
-       resistive switches are not built yet, pending ``azcomp:spec:noise``.
+     - ``floz size`` lowers the pair's gm/ID, and then raises Caz, until alpha is at least 0.7, with Cin
+       from the table's cgg and the Miller part of cgd. It gives alpha 0.84 at Caz 1 pF for the pair at
+       L 0.5 um and gm/ID 17 (``doc/design.rst``, "Sizing").
+     - ``floz check``, which holds Cin and alpha to the simulated operating point. The noise row and its
+       second simulation with resistive switches are not built yet, pending ``azcomp:spec:noise``.
    * - R7
      - high
      - A halved tail slows the decision by only about 0.1 ns, so the delay row would not catch the
@@ -91,14 +93,21 @@ Findings of the design review
      - high
      - The kit's mismatch for these devices has no Vth slope, so Pelgrom sizing underestimates the
        latch offset.
-     - Mismatch tables from matched pairs, and the latch sized from them.
-     - Not built yet, pending ``floz:tables``.
+     - The premise does not hold for the kit on this machine, see E2 below. The mismatch tables are built
+       from 40 matched pairs per device, L and gm/ID as planned, and the latch will be sized from them.
+     - The mismatch cross-check of ``tests/py/test_tables.py`` (one table sigma against a separate
+       fixed-seed run of another construction). The latch is not built yet, pending
+       ``floz:cell:floz_latch``.
    * - R12
      - medium
      - A prediction made from the ss table stays within 25 % of simulation, so the planted fault
        passes the figure check.
-     - ``floz check`` also compares VGS and gm of each device within bands from the tt tables.
-     - Not built yet, pending ``floz:predict`` and ``azcomp:faults:ss_table``.
+     - ``floz check`` also compares VGS and gm of each device with bands of three times the accuracy
+       that the tt tables reach, and holds the tables to that accuracy at the simulated voltages. The
+       figures did stay within 25 % under the fault (the DC gain moved most, by 19.5 %), and the device
+       bands caught it.
+     - The ``ss_table`` fault of ``signoff/azcomp.toml``, caught in every signoff run
+       (``doc/design.rst``, "The prediction check").
 
 Cases of the second reading
 ---------------------------
@@ -143,3 +152,62 @@ different one for another seed. ``tests/py/test_mismatch_reset.py`` runs that pr
 so a change of ngspice's behaviour fails the tests. The offset bench will still print one latch
 device's threshold at its first and last search steps and fail the run if they differ, as the pending
 row ``azcomp:spec:offset`` says.
+
+Findings of the engine work
+---------------------------
+
+These came from probes and test runs while the sizing engine was built. Each has its case in the
+tests or a rule in a pending reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix, or reason for none
+     - covered by
+   * - E1
+     - high
+     - ngspice's operating-point ``cgg`` and ``cgd`` of these devices leave out the overlap
+       capacitances. At the input pair's bias the gate capacitance is 1.43 fF/um from the AC gate
+       current against 0.79 fF/um from ``cgg``, so the hand calculation's Cin of 71 fF was about half
+       the real one.
+     - The tables add ``cgso`` and ``cgdo`` to the capacitances, and ``floz check`` does the same for
+       the simulated Cin.
+     - The capacitance check against an AC gate current in ``tests/py/test_tables.py``, and the
+       ``cin_ff`` figure of ``floz check``.
+   * - E2
+     - high
+     - The kit on this machine draws the mismatch of these devices in ``delvto`` only, as
+       ``sw_mm_vth0`` over sqrt(l w mult), with 8.2 mV um for the nfet and 12 mV um for the pfet
+       (``models_global.spice``). The sigma of a pair is flat over gm/ID within about 2.5 %. A
+       ``m=4`` instance draws one sample for all four copies (7.0 mV for w 4 m 4, as for w 4 alone,
+       against 3.5 mV for w 4 mult 4), so a Monte Carlo run would show twice the physical offset of
+       the input pair.
+     - The mismatch tables scale with 1/sqrt(L W M). The offset bench must give every finger its own
+       sample, which the pending row ``azcomp:spec:offset`` now says.
+     - Not built yet (offset bench), pending ``azcomp:spec:offset``.
+   * - E3
+     - medium
+     - signoff starts ngspice with its own start-up file (``ngbehavior=hsa``, ``ng_nomodcheck``,
+       ``norefvalue``, ``numdgt=10``), which moved the preamplifier's supply current by 1.3 % against a
+       plain run of the same deck.
+     - floz and the Python checks write the same start-up lines into every run folder, and the tables'
+       headers name them, so a change rebuilds the tables.
+     - ``tests/tcl/ngspice.test`` and every run of ``floz check``.
+   * - E4
+     - high
+     - Linear interpolation between VSB 0.5 and 1 V gave 0.89 uA/um where ngspice gives 0.65 uA/um
+       at the input pair's bias, and the first sizing made the pair twice as wide as needed.
+     - The tables interpolate id, gm, gds and gmbs in their logarithm, on a VSB grid of 0.25 V.
+     - The accuracy cases of ``tests/py/test_tables.py`` and the table column of ``floz check``.
+   * - E5
+     - high
+     - The per-micron current of these devices depends on the finger width, by up to +100 % for a
+       1.5 um pfet against the 10 um reference width.
+     - A width table per device and corner corrects each lookup for the finger width (1 to 30 um).
+     - The width cross-check and accuracy cases of ``tests/py/test_tables.py``. One case, the pfet
+       bias diode at L 2 um and W 1.1 um, is 11 mV off and stays in the tests as a listed miss.
+

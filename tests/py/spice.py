@@ -13,8 +13,11 @@ def run(deck_text, timeout=600):
         path = os.path.join(folder, "run.sp")
         with open(path, "w") as handle:
             handle.write(deck_text)
+        with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+            handle.write("\n".join(INIT) + "\n")
+        environment = dict(os.environ, SPICE_USERINIT_DIR=folder)
         result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True,
-                                text=True, timeout=timeout)
+                                text=True, timeout=timeout, env=environment)
     output = result.stdout + result.stderr
     if result.returncode != 0 or re.search(r"^\s*Error", output, re.M):
         raise RuntimeError("ngspice failed:\n" + output[-3000:])
@@ -33,6 +36,9 @@ def bench_with_cell(bench_path, cell_path, vdd=3.3):
     return "\n".join([title, f".param vdd={vdd}", f".include {os.path.abspath(cell_path)}", body])
 
 
+# start-up lines of every run, as signoff writes them for this kit
+INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
+
 MODEL_FILES = [
     "continuous/parameters_fet_{process}.spice",
     "continuous/parameters_res_{res}.spice",
@@ -45,7 +51,11 @@ MODEL_FILES = [
     "continuous/models_capacitors.spice",
     "corners/{process}.spice",
     "corners/{process}/specialized_cells.spice",
+    "rescap/res_{passive}.spice",
+    "rescap/res_{passive}__lin.spice",
 ]
+
+PASSIVE = {"nom": "typical", "high": "high", "low": "low"}
 
 
 def header(process="tt", temp=27, seed=1, mismatch=False, res="nom", cap="nom"):
@@ -54,7 +64,8 @@ def header(process="tt", temp=27, seed=1, mismatch=False, res="nom", cap="nom"):
     lines = [f".param MC_MM_SWITCH={1 if mismatch else 0}", ".param MC_PR_SWITCH=0",
              ".param corner_factor=1", ".param process_mc_factor=1", ".param mismatch_factor=1"]
     for name in MODEL_FILES:
-        path = os.path.join(root, name.format(process=process, res=res, cap=cap))
+        passive = f"{PASSIVE[res]}__cap_{PASSIVE[cap]}"
+        path = os.path.join(root, name.format(process=process, res=res, cap=cap, passive=passive))
         if not os.path.exists(path):
             raise FileNotFoundError(path)
         lines.append(f".include {path}")

@@ -1,0 +1,70 @@
+# floz_azcomp, the auto-zeroed comparator
+block floz_azcomp
+
+# Operating conditions
+supply 3.3 V
+clock 40 MHz
+temps -40 27 125 C
+corners tt ss ff sf fs
+
+# Residual offset
+limit offset within 3 mV
+limit offset_corners within 3 mV
+limit offset_typical within 3 mV
+
+# Noise
+limit noise <= 0.5 mV
+limit noise_static between {0.8 1.25} 1
+
+# Speed and power
+limit delay <= 6 ns
+limit current <= 600 uA
+limit nonoverlap >= 0.5 ns
+
+# Kickback and area
+limit kickback <= 5 mV
+limit area <= 15000 um2
+
+# Stretch rows
+limit kickback_large <= 5 mV stretch
+limit icmr_low <= 0.3 V stretch
+limit icmr_high >= 3.0 V stretch
+
+# These three are measured with VDD at 5.0 V, not at the 3.3 V supply above.
+limit delay_5v <= 6 ns stretch
+limit current_5v <= 600 uA stretch
+limit nonoverlap_5v >= 0.5 ns stretch
+
+# Auto-zero capacitor and input attenuation
+choose caz 1 pF
+choose alpha_min 0.7 1
+choose input_wiring 20 fF
+
+# cap_mim_m3_1 area capacitance at the kit's low corner, 1.78 against 2.0 fF/um2
+choose mim_low 0.89 1
+choose noise_share 0.5 1
+
+# Input pair
+choose tail_current 200 uA
+choose input_length 0.5 um
+choose input_gm_over_id 17 1/V
+choose input_vds 0.4 V
+
+# Cascodes and loads
+choose nmos_cascode_gm_over_id 14 1/V
+choose pmos_cascode_gm_over_id 8 1/V
+choose load_length 1 um
+choose load_gm_over_id 5.5 1/V
+choose load_vsd 0.75 V
+
+# Common mode and bias
+choose vcm_target 1.85 V
+choose cmfb_tail_current 20 uA
+choose cmfb_gm_over_id 13 1/V
+choose bias_current 10 uA
+choose bias_length 1 um
+choose bias_gm_over_id 9 1/V
+
+# Layout and load
+choose finger_width 10 um
+choose latch_load 30 fF

@@ -1,0 +1,5 @@
+# One bound for between
+block test_block
+supply 3.3 V
+clock 40 MHz
+limit noise_static between {0.8} 1

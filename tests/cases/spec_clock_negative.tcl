@@ -1,0 +1,4 @@
+# Negative clock
+block test_block
+supply 3.3 V
+clock -40 MHz

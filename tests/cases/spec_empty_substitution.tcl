@@ -1,0 +1,3 @@
+# Empty substitution
+block test_block
+supply 3.3[] V

@@ -1,0 +1,5 @@
+# Folder made
+block test_block
+supply 3.3 V
+clock 40 MHz
+file mkdir build

@@ -1,0 +1,3 @@
+# Hexadecimal value
+block test_block
+supply 0x3 V

@@ -1,0 +1,5 @@
+# One word too many
+block test_block
+supply 3.3 V
+clock 40 MHz
+limit delay <= 6 ns stretch again

@@ -1,0 +1,5 @@
+# Printing
+block test_block
+supply 3.3 V
+clock 40 MHz
+puts hello

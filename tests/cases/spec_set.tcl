@@ -1,0 +1,5 @@
+# Variable set
+block test_block
+supply 3.3 V
+clock 40 MHz
+set delay 6

@@ -1,0 +1,5 @@
+# Another file read
+block test_block
+supply 3.3 V
+clock 40 MHz
+source spec_minimal.tcl

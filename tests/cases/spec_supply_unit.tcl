@@ -1,0 +1,3 @@
+# Supply in milliamperes
+block test_block
+supply 3.3 mA

@@ -1,0 +1,3 @@
+# Supply at zero
+block test_block
+supply 0 V

@@ -1,0 +1,5 @@
+# Temperatures without their unit
+block test_block
+supply 3.3 V
+clock 40 MHz
+temps -40 27 125

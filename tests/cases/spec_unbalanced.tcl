@@ -1,0 +1,7 @@
+# Brace left open
+block test_block
+supply 3.3 V
+clock 40 MHz
+limit noise_static between {0.8 1.25 1
+temps 27 C
+corners tt

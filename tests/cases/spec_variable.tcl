@@ -1,0 +1,3 @@
+# Variable read
+block test_block
+supply $tcl_version V

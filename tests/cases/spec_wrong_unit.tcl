@@ -1,0 +1,5 @@
+# Delay in millivolts
+block test_block
+supply 3.3 V
+clock 40 MHz
+limit delay <= 6 mV
