@@ -14,8 +14,11 @@ integrates the input difference onto its outputs until the latch is strobed.
 The input pair drives the opposite output. GP is the gate of XM1, whose drain (through XM3) is OM, so
 OP rises with GP. This is the polarity convention of the comparator (op rises with INP).
 
-The sizes were chosen by hand, at tt and 27 C, and are the ones in ``cells/floz_preamp.spice``. The
-sizing engine will replace them.
+The sizes come from the sizing engine, ``floz size specs/azcomp.tcl``, which writes
+``build/cells/floz_preamp.spice``. ``make cells`` copies it to ``cells/``, where it is committed. The
+first cell of commit 9aaec2f was sized by hand, and the engine's choices in the spec file (the gm/ID of
+each device group, the common mode and the currents) were taken from that cell, so the two differ by a
+few percent in width.
 
 Ports
 ~~~~~
@@ -46,7 +49,8 @@ Devices
 ~~~~~~~
 
 Every device is a thick-oxide ``nfet_g5v0d10v5`` or ``pfet_g5v0d10v5``. NMOS bodies are on VSS and
-PMOS bodies on VDD. W is the total width of a device, in um.
+PMOS bodies on VDD. W is the total width of a device, in um. The currents are the simulated ones at tt
+and 27 C from ``floz check``.
 
 .. list-table::
    :header-rows: 1
@@ -58,88 +62,92 @@ PMOS bodies on VDD. W is the total width of a device, in um.
      - current (uA)
    * - XM1, XM2
      - input pair
-     - 84 / 0.5
+     - 4 x 22.7 / 0.5
      - 4 separate fingers each, common centroid
-     - 100
+     - 104
    * - XMD1
      - dummy fingers at the row ends, all terminals on VSS
-     - 4 x 21 / 0.5
+     - 4 x 22.7 / 0.5
      - 4
      - 0
    * - XM3, XM4
      - NMOS cascodes
      - 40 / 0.5
      - 4
-     - 100
+     - 104
    * - XM7, XM8
      - PMOS cascodes
-     - 40 / 0.5
+     - 37.2 / 0.5
      - 4
-     - 100
+     - 104
    * - XM5, XM6
      - PMOS loads, gates driven by the CMFB
-     - 40 / 1
+     - 39.6 / 1
      - 4
-     - 100
+     - 104
    * - XMT
      - tail, 20 times XMB0
-     - 80 / 1
+     - 86.4 / 1
      - 8
-     - 200
+     - 208
    * - XMC1 to XMC4
      - CMFB difference pairs
-     - 8 / 1
+     - 8.4 / 1
      - 1
-     - 10
+     - 8.5 (sense side), 11.2 (reference side)
    * - XMCT1, XMCT2
      - CMFB tails
-     - 8 / 1
+     - 8.6 / 1
      - 2
-     - 20
+     - 19.7
    * - XMC5
-     - CMFB diode, mirrored 1 to 5 into the loads
-     - 8 / 1
+     - CMFB diode, mirrored into the loads
+     - 7.9 / 1
      - 1
-     - 20
+     - 22.4
    * - XMB0
      - IBIAS diode
-     - 4 / 1
+     - 4.3 / 1
      - 1
      - 10
    * - XMB1, XMB2, XMP0 to XMP2
      - bias mirrors
-     - 4 / 1
+     - 4.3 / 1 and 9.2 / 1
      - 1
      - 10
    * - XMRA, XMRB
      - CM reference stack (tail replica and input replica)
-     - 20 / 1 and 8.4 / 0.5
+     - 43.6 / 1 and 5.5 / 0.5
      - 4 and 1
-     - 10
+     - 10.5
    * - XMCA, XMCB
      - NMOS cascode bias stack
-     - 2.5 / 2 and 4 / 0.5
+     - 2.3 / 2 and 3.3 / 0.5
      - 1
      - 10
    * - XMPC
      - PMOS cascode bias diode
-     - 1.5 / 3
+     - 1 / 2
      - 1
      - 10
+
+Every MOS line carries AD, AS, PD and PS from its finger arrangement, with 0.29 um of diffusion beside
+each gate as the kit's schematic symbols count it, so the schematic simulation includes the drain
+junctions.
 
 Bias and common mode
 ~~~~~~~~~~~~~~~~~~~~
 
 IBIAS enters the diode XMB0, which sets the tail, the two CMFB tails and three 10 uA branches. The
-common-mode reference VCM is the top of a stack of two diodes carrying 10 uA. XMRB has the current
-density of the input pair and XMRA sits where the tail node sits, so VCM is the common mode at which the
-input pair would run with its tail node at the same voltage as the middle of the stack. In auto-zero the
-input and output common modes are the same node, so VCM sets both.
+common-mode reference VCM is the top of a stack of two diodes carrying 10 uA. XMRA is sized to have the
+tail node's voltage as its VGS, and XMRB to have the input pair's VGS at the tail node's body bias, so
+VCM is the common mode at which the input pair runs with its tail node where the sizing put it. In
+auto-zero the input and output common modes are the same node, so VCM sets both.
 
-The NMOS cascode bias comes from a second stack. XMCB has the cascode's current density and stands on
-XMCA, a long narrow diode with a larger overdrive than XMRA. The difference of the two bottom diodes
-sets the drain-source voltage of the input pair at about 0.4 V. The PMOS cascode bias is one diode,
-XMPC, with a large overdrive, so the loads keep about 0.75 V across them at 27 C.
+The NMOS cascode bias comes from a second stack in the same way. XMCA has the cascode node's voltage
+(tail node plus 0.4 V, the input pair's chosen drain-source voltage) as its VGS, and XMCB the NMOS
+cascode's VGS at that body bias. The PMOS cascode bias is one diode, XMPC, whose VSG leaves 0.75 V
+across the loads.
 
 We chose a continuous CMFB with two difference pairs over a switched-capacitor one. The preamplifier
 must hold its common mode in compare as well as in auto-zero, with no phase of its own to refresh a
@@ -147,68 +155,192 @@ switched-capacitor CMFB, and the device list has no resistor to sense the common
 pairs compare OP and OM with VCM, and their reference sides feed the diode XMC5, whose gate drives the
 loads. The CMFB draws 40 uA.
 
-Hand calculation
-----------------
+Sizing
+------
 
-The device parameters below come from the operating point of each device in the auto-zero connection
-at tt and 27 C, printed by ``signoff sim signoff/azcomp.toml preamp_devices --schematic --corner tt``
-(``benches/preamp_devices.sp``). They stand in for the gm/ID tables until those exist.
+The engine is the Tcl command ``floz`` with its parts in ``lib/floz/``. It reads the spec file,
+builds the tables, sizes the cell, predicts its figures and writes the netlist. ``floz check`` then
+holds the prediction to ngspice.
+
+The spec file
+~~~~~~~~~~~~~
+
+``specs/azcomp.tcl`` is Tcl, read command by command in a safe interpreter that knows only ``block``,
+``supply``, ``clock``, ``temps``, ``corners``, ``limit`` and ``choose``. Its limits equal the locked
+table in ``signoff/azcomp.limits.toml``, which ``tests/tcl/spec.test`` reads to compare them. The
+``choose`` lines are the designer's choices, each with its unit:
 
 .. list-table::
    :header-rows: 1
 
-   * - quantity
-     - value at tt, 27 C
-   * - input pair
-     - ID 104 uA, gm 1.74 mS, gm/ID 16.8, gds 98 uS at VDS 0.37 V
-   * - NMOS cascode
-     - gm + gmb 1.67 mS, gds 62 uS
-   * - PMOS load and cascode
-     - load gds 14 uS, cascode gm + gmb 1.02 mS, cascode gds 40 uS
-   * - input capacitance Cin
-     - cgg 68.7 fF plus the Miller part of cgd (1.9 fF times the gain of 1.04 to the cascode node),
-       about 71 fF
-   * - alpha = Caz/(Caz + Cin + Cpar)
-     - 0.92 with 20 fF of wiring
-   * - output resistance
-     - NMOS side (1.67 mS / 62 uS) x 10.2 kOhm = 273 kOhm, PMOS side (1.02 mS / 40 uS) x 71 kOhm =
-       1.82 MOhm, together 237 kOhm
-   * - DC gain gm1 Rout
-     - 413, 52.3 dB
-   * - output node Co
-     - latch input 30 fF, drains about 30 fF, CMFB gate 15 fF, overlaps about 10 fF, so 85 fF
-   * - load in auto-zero
-     - Caz 1 pF, Cin 71 fF and Co, so 1.16 pF
-   * - unity-gain frequency gm1 / (2 pi CL)
-     - 240 MHz
-   * - phase margin
-     - 86.8 deg from the 500 Ohm switch in series with Caz, less 4.4 deg from the cascode pole at
-       (gm3 + gmb3)/(2 pi 85 fF) = 3.1 GHz, so 82 deg
-   * - auto-zero settling
-     - tau = 1/(2 pi 240 MHz) = 0.67 ns. After a saturating compare the output charge is shared with
-       Caz when the switch closes, which leaves about 0.18 V of error, so 0.1 % of the 1.6 V output
-       step takes ln(180/1.6) tau = 3.2 ns
-   * - gain at strobe, 6.25 ns into compare
-     - alpha gm1 Rout (1 - exp(-6.25 ns / (Rout Co))), so 101
-   * - supply current
-     - tail 200, CMFB 40, bias 50 (XMB0 to XMB2, XMP1, XMP2), so 290 uA
+   * - knob
+     - value
+     - use
+   * - caz, alpha_min, input_wiring
+     - 1 pF, 0.7, 20 fF
+     - starting Caz, least attenuation, wiring on each gate
+   * - mim_low, noise_share
+     - 0.89, 0.5
+     - MIM capacitance at the kit's low corner, the preamplifier's share of the 0.5 mV noise limit
+   * - tail_current, input_length, input_gm_over_id, input_vds
+     - 200 uA, 0.5 um, 17, 0.4 V
+     - input pair
+   * - nmos_cascode_gm_over_id, pmos_cascode_gm_over_id
+     - 14, 8
+     - cascodes, at L 0.5 um
+   * - load_length, load_gm_over_id, load_vsd
+     - 1 um, 5.5, 0.75 V
+     - PMOS loads
+   * - vcm_target, cmfb_tail_current, cmfb_gm_over_id
+     - 1.85 V, 20 uA, 13
+     - common mode in auto-zero and the CMFB
+   * - bias_current, bias_length, bias_gm_over_id
+     - 10 uA, 1 um, 9
+     - bias mirrors
+   * - finger_width, latch_load
+     - 10 um, 30 fF
+     - target finger width, latch input on each output
 
-The input pair reads gm/ID 16.8 rather than 15, and its gate capacitance is far below the first-cut
-figure of 0.25 pF, because at L 0.5 um and this inversion level the thick-oxide device needs only 84 um
-of width for 1.74 mS. alpha is therefore 0.92, well above the 0.7 that the review asked for (R6).
+A spec file that calls anything else, a missing or repeated key, a wrong unit or a garbled line is
+refused with its file and line, and nothing is written.
 
-The DC gain is set by the input device's own output resistance. XM1 sees only 0.37 V across it, where
-its gds is 98 uS, so the NMOS side of the output resistance is 273 kOhm and the gain is about 400. A
-loop gain of 400 leaves 0.25 % of the amplifier's offset after auto-zero, which is far below the
-offset budget, so we kept L at 0.5 um for the input capacitance.
+The tables
+~~~~~~~~~~
+
+``floz tables`` sweeps both devices at tt, ss and ff and 27 C, each in its own ngspice run with the
+models loaded through the section's ``.include`` lines and the start-up lines that signoff writes
+(``ngbehavior=hsa`` among them, see E3 of ``doc/design_review.rst``). The main table holds id, gm,
+gds, gmbs, vth, vdsat, cgg, cgs, cgd and cdd per micron of width at a reference finger of 10 um, for L
+of 0.5, 0.6, 0.8, 1, 1.5, 2 and 4 um, VDS from 0.05 to 3.3 V on 11 values, VSB from 0 to 1.5 V in
+0.25 V steps and VGS from 0 to 3.3 V in 25 mV steps. The capacitances include the overlap parts,
+which the operating point's own cgg leaves out (E1). A width table gives, for finger widths of 1 to
+30 um, the ratio of each quantity to the reference finger, because a narrow pfet carries up to twice
+the current per micron of a 10 um one (E5). A lookup interpolates id, gm, gds and gmbs in their
+logarithm and the rest linearly, multiplies by the width ratio, and refuses a point outside the grid.
+
+The noise table holds the thermal noise factor gamma = S_thermal/(4kT gm) and the flicker share of
+the drain noise at 100 MHz, from a ``.noise`` run per VGS step, at VDS 0.4, 0.8 and 1.65 V and VSB 0,
+0.5, 1 and 1.5 V. The mismatch table holds the sigma of the VGS difference of 40 matched pairs per
+device, L and gm/ID at equal current, with fixed seeds. Each file's header names the model files'
+checksums, the start-up lines and the sweep, and a table is rebuilt only when they change. A cold
+build took 209 s on two cores.
+
+``tests/py/test_tables.py`` holds the tables to other calculations. One lookup equals scipy's
+interpolation of the same file to 1e-9. gm/ID at the weak-inversion end of the nfet at L 4 um reads
+33.86 against 1/(n UT) = 34.05 with n = 1.1355 from the model card. One mismatch sigma (nfet, L 0.5 um,
+gm/ID 14) reads 4.92 mV against 4.27 mV from a separate run with another seed and equal-VGS pairs. At
+seven operating points of the preamplifier's kind the table's VGS for the simulated current is within
+2 mV of ngspice, except the pfet bias diode at L 2 um and a 1.1 um finger, which is 11 mV off and stays
+in the tests as a listed miss. The noise factor at the input pair's bias reads 1.060 against 1.093
+from a direct ``.noise`` run.
+
+The procedure
+~~~~~~~~~~~~~
+
+``floz size`` works at tt and 27 C, on the tt tables.
+
+1. The input pair takes half the tail current at ``input_gm_over_id``. Its VGS sets the tail node
+   below VCMI, and the body bias that follows changes the VGS again, so the two are solved together.
+   The width is rounded to a multiple of four fingers on a 0.1 um step, and the table is read again
+   with the rounded finger width. Cin is cgg plus cgd times the gain to the cascode node,
+   gm1/(gm3 + gmb3), and alpha = Caz/(Caz + Cin + wiring). If alpha is below 0.7 the pair's gm/ID is
+   lowered by one step, and after ten steps Caz grows by 0.25 pF. Here the first attempt gave alpha
+   0.84 with a pair of 4 x 22.7 um and Cin 164 fF, so Caz stays at 1 pF.
+2. The NMOS cascodes stand on the cascode node, 0.4 V above the tail node, at gm/ID 14. The loads take
+   0.75 V at gm/ID 5.5, and the PMOS cascodes the rest of the headroom at gm/ID 8.
+3. The tail is 20 times the IBIAS diode, sized at gm/ID 9. The CMFB pairs are at gm/ID 13 with their
+   20 uA tails, and the CMFB diode has the loads' current density at a fifth of their current.
+4. The bias stacks are sized for the node voltages above, as described under "Bias and common mode".
+   The PMOS cascode bias diode takes the shortest table length that keeps it at least 1 um wide.
+5. With all widths fixed, the operating point in auto-zero is solved again on the tables, with the
+   currents that the mirrors really give and the CMFB split between its two sides. Each device's
+   predicted VGS, gm and current come from this pass.
+6. The noise budget is checked at 125 C with the MIM capacitance at its low corner. The sampled part
+   2 kT (Caz + Cin + wiring)/Caz^2 and the amplifier's white noise, sampled twice over a bandwidth of
+   pi/2 times the unity-gain frequency, give 192 uV against the preamplifier's share of 250 uV. A
+   larger total would grow Caz in 0.25 pF steps. The 27 C tables are used at 125 C, so gm is taken
+   too high there, and the noise row of the comparator will settle the figure.
+
+The predicted figures go to ``build/azcomp/predicted.tcl``. The DC gain is gm1 Rout, with Rout the
+parallel of (1 + (gm3 + gmb3)/gds3)/gds1 + 1/gds3 and the same for the PMOS side. The unity-gain
+frequency is gm1/(2 pi CL), with CL the sum of Caz, Cin, the wiring and the output node (latch load,
+cdd of both cascodes and the CMFB gate). The noise density is
+sqrt(2 x 4kT (gamma1/gm1 + gamma5 gm5/gm1^2)) with each gamma at its device's VDS and VSB and divided by
+one minus the flicker share, so that it is the density at 100 MHz. The settling figure is the linear
+estimate ln(1000)/(2 pi UGF).
+
+The prediction check
+~~~~~~~~~~~~~~~~~~~~
+
+``floz check specs/azcomp.tcl`` sizes again, runs ``preamp_loop``, ``preamp_step``, ``preamp_noise``
+and an operating-point deck of every device on the generated netlist at tt and 27 C, and prints the
+table below. A figure more than 25 % off, or a device outside its bands, fails with "prediction off".
+The figures come from the run of ``floz check`` on commit 25f796b.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - predicted
+     - simulated
+     - error
+   * - gm of one input device (mS)
+     - 1.758
+     - 1.776
+     - -1.0 %
+   * - Cin (fF)
+     - 163.8
+     - 163.7
+     - 0.0 %
+   * - alpha
+     - 0.845
+     - 0.845
+     - 0.0 %
+   * - DC gain (V/V)
+     - 448
+     - 436
+     - +2.9 %
+   * - unity-gain frequency (MHz)
+     - 222.9
+     - 215.9
+     - +3.2 %
+   * - noise density at 100 MHz (nV/rtHz)
+     - 4.87
+     - 4.97
+     - -2.0 %
+   * - supply current (uA)
+     - 298.7
+     - 298.3
+     - +0.1 %
+
+The settling is not predicted within 25 %. The linear estimate of 4.9 ns is a bound, and the bench
+reads 1.6 ns, because the charge shared at the switch closure leaves far less error than the
+saturated output swing that the threshold is set from. ``floz check`` holds the bench to the bound.
+The noise budget figure at 125 C is printed but not simulated, since the noise bench of the
+comparator does not exist yet.
+
+The bands for the operating points come from the accuracy that the tt tables reach. At each device's
+simulated voltages and current, the table's VGS is within 3.3 mV of ngspice (XMPC, the 1 um bias
+diode), its current within 2.6 % and its gm within 3.0 % (XMC1). We round these to 4 mV and 3 % and set
+the bands at three times that, 12 mV and 9 %. The check also fails when the tables no longer reach
+these bands at the simulated voltages. Every device's predicted VGS is within 3.7 mV and its gm within
+1.3 % of ngspice.
+
+The planted fault ``tests/faults/ss_table.patch`` makes every tt lookup read the ss table. The sizing
+then predicts VGS from the slow models while the check simulates at tt. Run by hand on a patched copy
+of commit 25f796b, the figures stayed within 25 %, as review finding R12 expected (the DC gain moved
+most, to +17.5 %), but every device's VGS was 29 to 126 mV off and the tables themselves read 133 mV
+off at XMPC, so the check failed with "prediction off". The faults check of signoff counts it as
+caught in every run.
 
 Output common-mode window
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 In auto-zero the output common mode VCMI is also the input common mode. It must leave every device of
 the stack in saturation with some margin, and it must let the feedback switches conduct. The worst
-saturation voltage of each device over the five corners at 125 C comes from the same bench
-(``--corner X --at temp=125``), and falls at ss every time: 0.222 V for the tail, 0.114 V for the input
+saturation voltage of each device over the five corners at 125 C came from ``benches/preamp_devices.sp``
+on the first, hand-sized cell (``--corner X --at temp=125``), whose devices run at the same gm/ID as the
+generated ones. It falls at ss every time: 0.222 V for the tail, 0.114 V for the input
 pair, 0.149 V for the NMOS cascode, 0.269 V for the PMOS cascode and 0.369 V for the load. We round
 these up to 0.24, 0.12, 0.16, 0.28 and 0.38 V. The bench subtracts these from the drain-source voltages and reports
 the least margin as ``headroom_v``, which must stay above 0.1 V.
@@ -216,8 +348,8 @@ the least margin as ``headroom_v``, which must stay above 0.1 V.
 The window for VCMI itself runs from 1.3 V to 2.4 V. The lower end is the input pair's VGS at 125 C
 (about 0.9 V) plus the tail's saturation voltage (0.24 V) and 0.15 V of margin. The upper end leaves 0.9 V of
 gate drive to the NMOS device of a feedback transmission gate at 3.3 V. VCMI follows the two diodes of
-the reference, so it moves by about -2.3 mV/K. At 27 C it is 1.86 V, and it spans 1.45 V to 2.21 V over
-the corners and temperatures.
+the reference, so it moves by about -2.3 mV/K. At 27 C it is 1.84 V, and it spans 1.42 V to 2.19 V over
+the corners and temperatures on the extracted netlist.
 
 Note that at 2.2 V an NMOS switch alone has little gate drive left, so the feedback switches must be
 transmission gates or PMOS devices. This is a requirement on ``floz_switches``.
@@ -227,7 +359,7 @@ Layout
 
 ``layout/floz_preamp.tcl`` draws the cell in Magic from the kit's device generators and reads W, L, nf
 and m of every device from ``cells/floz_preamp.spice``, so a new sizing redraws it. ``make layout``
-writes ``build/gds/floz_preamp.gds``. The cell is 35.07 um wide and 89.01 um tall.
+writes ``build/gds/floz_preamp.gds``. The cell is 35.07 um wide and 94.41 um tall.
 
 The input pair sits in the middle in two rows, ABBA over BAAB, with a dummy finger at each row end
 whose drain, gate and source are tied to VSS. The NMOS cascodes and the CMFB devices stand in columns on
@@ -240,8 +372,8 @@ p-tap and the outer ring alone left the middle of the pair too far away.
 
 OP and OM, Y1 and Y2, and CS1 and CS2 are routed as exact mirror images. GP and GM are point-symmetric
 about the centre of the pair, since a left-right mirror maps each device of an ABBA row onto itself.
-X1, X2 and the tail node are not mirrored, and their extracted wiring capacitances differ (35.9 fF on
-X1 against 38.8 fF on X2). The small systematic offset that this gives is stored with the rest in
+X1, X2 and the tail node are not mirrored, and their extracted wiring capacitances differed by about
+3 fF on the first cell (35.9 fF on X1 against 38.8 fF on X2). The small systematic offset that this gives is stored with the rest in
 auto-zero. Metal3 and metal4 are used inside the cell, which the top level must respect when it routes
 or places the MIM capacitors over it. Every port is labelled once on metal1 or metal2.
 
@@ -270,6 +402,13 @@ at strobe and the settling time after the saturating compare. The two benches we
 but every time step of the transient then solved the idle loop copy too, and a run on the extracted
 netlist took 142 s. Split, and with a 20 ps step, they take 6.6 s and 15.6 s at tt and 27 C with the
 same figures to three digits.
+
+Two more benches serve ``floz check`` only and carry no rows. ``benches/preamp_noise.sp`` biases the
+cell through 1 MH inductors from each output to its own gate, which close the auto-zero loop at DC and
+open it at signal frequencies, and drives a differential input through 1 F capacitors. Its ``.noise``
+run gives the input-referred density at 1 MHz, 10 MHz, 100 MHz and 1 GHz. ``floz check`` takes the
+circuit of ``benches/preamp_devices.sp`` and adds the terminal voltages, gm and current of every
+device.
 
 ``tests/py/test_preamp_bench.py`` runs both benches on a linear stand-in of the cell and holds the
 figure of every row to a second calculation. The loop gain, unity-gain frequency and phase margin are compared with
@@ -323,57 +462,53 @@ The project's own rows are in ``signoff/azcomp.toml``. They hold at the five pro
 Results
 -------
 
-The schematic column comes from ``signoff sim signoff/azcomp.toml preamp_loop --schematic --corner tt``
-and the same for ``preamp_step``. The extracted column and the corner tables come from the whole
-``signoff run signoff/azcomp.toml`` inside ``make test``. Both were run on the tree of commit 9aaec2f,
-whose cell, layout and bench circuits are unchanged since. The extracted netlist has 1640 resistors and 402 fF of wiring
-capacitance, and the cell's bounding box is 35.07 um by 89.01 um (3122 um2).
+The predicted column comes from ``floz check specs/azcomp.tcl``, the schematic column from
+``signoff sim signoff/azcomp.toml preamp_loop --schematic --corner tt`` and the same for
+``preamp_step``, and the extracted column and the corner tables from the whole ``signoff run
+signoff/azcomp.toml``. All were run on the tree of commit 25f796b, whose cell, layout and benches are
+unchanged since. The extracted netlist has 1599 resistors and 415 fF of wiring capacitance, and the
+cell's bounding box is 35.07 um by 94.41 um (3311 um2).
 
 .. list-table::
    :header-rows: 1
 
    * - figure at tt, 27 C
-     - hand
+     - predicted
      - schematic
      - extracted
    * - DC loop gain (dB)
-     - 52.3
-     - 52.6
-     - 52.7
+     - 53.0
+     - 52.8
+     - 53.1
    * - unity-gain frequency (MHz)
-     - 240
-     - 214
-     - 201
+     - 222.9
+     - 215.9
+     - 204.6
    * - phase margin (deg)
-     - 82
-     - 82.1
-     - 76.1
+     - not predicted
+     - 80.3
+     - 75.1
    * - gain at strobe (V/V)
-     - 101
-     - 94.2
-     - 66.6
+     - not predicted
+     - 87.8
+     - 68.0
    * - auto-zero settling to 0.1 % (ns)
-     - 3.2
-     - 1.77
-     - 1.55
+     - at most 4.9
+     - 1.63
+     - 2.03
    * - output common mode (V)
-     - 1.86
-     - 1.857
-     - 1.866
+     - 1.832
+     - 1.831
+     - 1.840
    * - supply current with IBIAS (uA)
-     - 290
-     - 297.5
-     - 293.7
+     - 298.7
+     - 298.3
+     - 296.4
 
-The hand figures track the schematic within 15 %, except the settling time, which the hand estimate
-puts at about twice the simulated value. The likely cause is the 0.18 V of error assumed after the
-charge sharing at the switch closure, which we have not checked further.
-The extracted gain at strobe is a third lower than the schematic's. The hand-sized netlist gives no
-junction areas (AD, AS, PD, PS), so the schematic simulation leaves out the drain junctions, while the
-extracted netlist has them and the output wiring as well. Fitting the extracted gain at strobe gives
-about 140 fF on each output instead of the 85 fF of the hand calculation. The sizing engine must
-therefore write junction areas, or its predictions of the gain at strobe and the settling will be
-optimistic.
+The engine predicts neither the phase margin nor the gain at strobe, and the signoff rows hold both.
+The generated netlist carries junction areas, and the schematic's gain at strobe came down from 94.2
+on the first cell to 87.8, but the extracted one is still a fifth lower. The rest of the difference is
+the output wiring and the CMFB gate routing, which the schematic does not have.
 
 Over the corners
 ~~~~~~~~~~~~~~~~
@@ -389,35 +524,35 @@ worst values are given below.
      - where
      - limit
    * - preamp_settle
-     - 3.55 ns
+     - 3.38 ns
      - sf, 125 C
      - at most 11 ns
    * - preamp_gain
-     - 48.4 dB
+     - 47.1 dB
      - sf, 125 C
      - at least 40 dB
    * - preamp_ugf
-     - 151 MHz
+     - 152 MHz
      - sf, 125 C
      - at least 101 MHz
    * - preamp_pm
-     - 73.5 deg
+     - 72.4 deg
      - fs, -40 C
      - at least 60 deg
    * - preamp_gain_strobe
-     - 46.6
+     - 43.4
      - sf, 125 C
      - at least 40
    * - preamp_cm
-     - 1.45 V and 2.21 V
+     - 1.42 V and 2.19 V
      - sf, 125 C and fs, -40 C
      - 1.3 V to 2.4 V
    * - preamp_headroom
-     - 0.153 V
-     - fs, -40 C
+     - 0.113 V
+     - sf, 125 C
      - at least 0.1 V
    * - preamp_current
-     - 302 uA
+     - 305 uA
      - fs, -40 C
      - at most 340 uA
 
@@ -431,23 +566,24 @@ run. The window holds at every corner.
      - VCMI at -40, 27, 125 C (V)
      - least headroom margin at -40, 27, 125 C (V)
    * - tt
-     - 2.02, 1.87, 1.64
-     - 0.18, 0.24, 0.32
+     - 2.00, 1.84, 1.61
+     - 0.22, 0.29, 0.24
    * - ss
-     - 2.11, 1.96, 1.74
-     - 0.18, 0.24, 0.32
+     - 2.09, 1.94, 1.71
+     - 0.22, 0.29, 0.30
    * - ff
-     - 1.92, 1.77, 1.55
-     - 0.18, 0.24, 0.25
+     - 1.90, 1.75, 1.52
+     - 0.22, 0.29, 0.18
    * - sf
-     - 1.83, 1.67, 1.45
-     - 0.19, 0.25, 0.18
+     - 1.81, 1.65, 1.42
+     - 0.23, 0.30, 0.11
    * - fs
-     - 2.21, 2.06, 1.84
-     - 0.15, 0.19, 0.25
+     - 2.19, 2.03, 1.81
+     - 0.21, 0.26, 0.33
 
-The gain at strobe has the least margin. It falls with temperature as gm falls, and at sf and 125 C it
-is 46.6 against the limit of 40. The latch will be sized for this value, not for the typical one.
+The gain at strobe and the headroom have the least margins, both at sf and 125 C. The gain at strobe
+falls with temperature as gm falls, and reads 43.4 there against the limit of 40, lower than the first
+cell's 46.6. The latch will be sized for this value, not for the typical one.
 
 Run time
 ~~~~~~~~

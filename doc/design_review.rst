@@ -104,7 +104,7 @@ Findings of the design review
        passes the figure check.
      - ``floz check`` also compares VGS and gm of each device with bands of three times the accuracy
        that the tt tables reach, and holds the tables to that accuracy at the simulated voltages. The
-       figures did stay within 25 % under the fault (the DC gain moved most, by 19.5 %), and the device
+       figures did stay within 25 % under the fault (the DC gain moved most, by 17.5 %), and the device
        bands caught it.
      - The ``ss_table`` fault of ``signoff/azcomp.toml``, caught in every signoff run
        (``doc/design.rst``, "The prediction check").

@@ -380,11 +380,8 @@ proc floz::gmid::header_list {header key path} {
     floz::fail "$path: header has no sweep $key line"
 }
 
-# Header lines, column names and rows of numbers, where any other line makes the table garbled
-proc floz::gmid::read_table {path kind} {
-    set names [column_names $kind]
-    set count [llength $names]
-    set lines [split [floz::read_file $path] \n]
+# Comment lines of a table's header, and the index of its column line, which must hold the names
+proc floz::gmid::split_header {lines path names} {
     set header {}
     set number 0
     foreach line $lines {
@@ -404,6 +401,15 @@ proc floz::gmid::read_table {path kind} {
     if {$found ne $names} {
         floz::fail "$path: line [expr {$number + 1}]: columns are '$found', expected '$names'"
     }
+    return [list $header $number]
+}
+
+# Header lines, column names and rows of numbers, where any other line makes the table garbled
+proc floz::gmid::read_table {path kind} {
+    set names [column_names $kind]
+    set count [llength $names]
+    set lines [split [floz::read_file $path] \n]
+    lassign [split_header $lines $path $names] header number
     incr number
 
     # string is double also takes inf, nan and hexadecimal, which the character check refuses
@@ -448,25 +454,7 @@ proc floz::gmid::read_grid {path kind} {
     close $handle
     set lines [split $text \n]
 
-    set header {}
-    set number 0
-    foreach line $lines {
-        if {[string index $line 0] ne "#"} {
-            break
-        }
-        lappend header $line
-        incr number
-    }
-    while {$number < [llength $lines] && [lindex $lines $number] eq ""} {
-        incr number
-    }
-    if {$number >= [llength $lines]} {
-        floz::fail "$path: no column names"
-    }
-    set found [split [lindex $lines $number] \t]
-    if {$found ne $names} {
-        floz::fail "$path: line [expr {$number + 1}]: columns are '$found', expected '$names'"
-    }
+    lassign [split_header $lines $path $names] header number
     set first [expr {$number + 1}]
     set last [expr {[llength $lines] - 1}]
     while {$last >= $first && [lindex $lines $last] eq ""} {
@@ -1065,16 +1053,59 @@ proc floz::gmid::sign {device} {
 }
 
 proc floz::gmid::sweep_deck {device corner} {
-    variable temp
     variable width
     variable lengths
     variable vds_grid
     variable vsb_grid
+    set instances {}
+    set groups {}
+    foreach l $lengths li [indices $lengths] {
+        foreach di [indices $vds_grid] {
+            set group {}
+            foreach bi [indices $vsb_grid] {
+                lappend instances ${li}_${di}_$bi $width $l $di $bi
+                lappend group ${li}_${di}_$bi
+            }
+            lappend groups $group
+        }
+    }
+    return [grid_deck "floz table $device $corner sweep" $device $corner $vds_grid $vsb_grid \
+        $instances $groups sweep]
+}
+
+# One deck per length: every finger width at every VDS and VSB of the width grid
+proc floz::gmid::width_deck {device corner li} {
+    variable lengths
+    variable width_vds_grid
+    variable width_vsb_grid
+    variable finger_widths
+    set l [lindex $lengths $li]
+    set instances {}
+    set groups {}
+    foreach w $finger_widths wi [indices $finger_widths] {
+        set group {}
+        foreach di [indices $width_vds_grid] {
+            foreach bi [indices $width_vsb_grid] {
+                lappend instances ${wi}_${di}_$bi $w $l $di $bi
+                lappend group ${wi}_${di}_$bi
+            }
+        }
+        lappend groups $group
+    }
+    return [grid_deck "floz table $device $corner width, L $l" $device $corner $width_vds_grid \
+        $width_vsb_grid $instances $groups width]
+}
+
+# A DC sweep of VGS over devices that share the gate, each on its own drain and body source. The
+# instances are suffix, width, length, VDS index and VSB index; each group of suffixes is one save
+# line. The data go to NAME.dat and the deck prints NAME_points.
+proc floz::gmid::grid_deck {title device corner vds_grid vsb_grid instances groups name} {
+    variable temp
     variable vgs_step
     variable vgs_steps
     set sign [sign $device]
     set model [model $device]
-    set lines [list "floz table $device $corner sweep"]
+    set lines [list $title]
     lappend lines [string trimright [floz::ngspice::header $corner $temp] \n] "vg g 0 0"
     foreach vds $vds_grid index [indices $vds_grid] {
         lappend lines "vd$index d$index 0 [expr {$sign * $vds}]"
@@ -1082,72 +1113,22 @@ proc floz::gmid::sweep_deck {device corner} {
     foreach vsb $vsb_grid index [indices $vsb_grid] {
         lappend lines "vb$index b$index 0 [expr {-$sign * $vsb}]"
     }
-    foreach l $lengths li [indices $lengths] {
-        foreach vds $vds_grid di [indices $vds_grid] {
-            foreach vsb $vsb_grid bi [indices $vsb_grid] {
-                lappend lines "x${li}_${di}_$bi d$di g 0 b$bi $model w=$width l=$l nf=1"
-            }
-        }
+    foreach {suffix w l di bi} $instances {
+        lappend lines "x$suffix d$di g 0 b$bi $model w=$w l=$l nf=1"
     }
     lappend lines ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames"
-    foreach li [indices $lengths] {
-        foreach di [indices $vds_grid] {
-            set vectors {}
-            foreach bi [indices $vsb_grid] {
-                lappend vectors {*}[instance_vectors $device ${li}_${di}_$bi]
-            }
-            lappend lines "save [join $vectors { }]"
-        }
-    }
-    lappend lines [format "dc vg 0 %.6g %.6g" [expr {$sign * $vgs_step * $vgs_steps}] [expr {$sign * $vgs_step}]]
-    # wrdata takes seconds to look up thousands of named vectors, so the whole plot is written
-    lappend lines "wrdata sweep.dat all"
-    lappend lines "let sweep_points = length([lindex [instance_vectors $device 0_0_0] 0])" "print sweep_points" \
-        ".endc" ".end"
-    return "[join $lines \n]\n"
-}
-
-# One deck per length: every finger width at every VDS and VSB of the width grid
-proc floz::gmid::width_deck {device corner li} {
-    variable temp
-    variable lengths
-    variable width_vds_grid
-    variable width_vsb_grid
-    variable finger_widths
-    variable vgs_step
-    variable vgs_steps
-    set sign [sign $device]
-    set model [model $device]
-    set l [lindex $lengths $li]
-    set lines [list "floz table $device $corner width, L $l"]
-    lappend lines [string trimright [floz::ngspice::header $corner $temp] \n] "vg g 0 0"
-    foreach vds $width_vds_grid index [indices $width_vds_grid] {
-        lappend lines "vd$index d$index 0 [expr {$sign * $vds}]"
-    }
-    foreach vsb $width_vsb_grid index [indices $width_vsb_grid] {
-        lappend lines "vb$index b$index 0 [expr {-$sign * $vsb}]"
-    }
-    foreach w $finger_widths wi [indices $finger_widths] {
-        foreach di [indices $width_vds_grid] {
-            foreach bi [indices $width_vsb_grid] {
-                lappend lines "x${wi}_${di}_$bi d$di g 0 b$bi $model w=$w l=$l nf=1"
-            }
-        }
-    }
-    lappend lines ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames"
-    foreach wi [indices $finger_widths] {
+    foreach group $groups {
         set vectors {}
-        foreach di [indices $width_vds_grid] {
-            foreach bi [indices $width_vsb_grid] {
-                lappend vectors {*}[instance_vectors $device ${wi}_${di}_$bi]
-            }
+        foreach suffix $group {
+            lappend vectors {*}[instance_vectors $device $suffix]
         }
         lappend lines "save [join $vectors { }]"
     }
     lappend lines [format "dc vg 0 %.6g %.6g" [expr {$sign * $vgs_step * $vgs_steps}] [expr {$sign * $vgs_step}]]
-    lappend lines "wrdata width.dat all"
-    lappend lines "let width_points = length([lindex [instance_vectors $device 0_0_0] 0])" "print width_points" \
-        ".endc" ".end"
+    # wrdata takes seconds to look up thousands of named vectors, so the whole plot is written
+    lappend lines "wrdata $name.dat all"
+    lappend lines "let ${name}_points = length([lindex [instance_vectors $device 0_0_0] 0])" \
+        "print ${name}_points" ".endc" ".end"
     return "[join $lines \n]\n"
 }
 

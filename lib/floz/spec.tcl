@@ -207,23 +207,22 @@ proc floz::spec::Word_block {args} {
 }
 
 proc floz::spec::Word_supply {args} {
-    Count supply $args 2 2 "VALUE UNIT"
-    lassign $args value unit
-    set volts [Quantity supply $value $unit voltage]
-    if {$volts <= 0} {
-        floz::fail "supply must be above zero, not $value $unit"
-    }
-    Once supply supply_v $volts
+    Positive supply supply_v voltage $args
 }
 
 proc floz::spec::Word_clock {args} {
-    Count clock $args 2 2 "VALUE UNIT"
-    lassign $args value unit
-    set hertz [Quantity clock $value $unit frequency]
-    if {$hertz <= 0} {
-        floz::fail "clock must be above zero, not $value $unit"
+    Positive clock clock_hz frequency $args
+}
+
+# A single quantity above zero, kept in SI units under its key
+proc floz::spec::Positive {word key dimension arguments} {
+    Count $word $arguments 2 2 "VALUE UNIT"
+    lassign $arguments value unit
+    set quantity [Quantity $word $value $unit $dimension]
+    if {$quantity <= 0} {
+        floz::fail "$word must be above zero, not $value $unit"
     }
-    Once clock clock_hz $hertz
+    Once $word $key $quantity
 }
 
 proc floz::spec::Word_temps {args} {

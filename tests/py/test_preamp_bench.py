@@ -118,3 +118,15 @@ def test_gain_at_strobe_and_settling(figures):
     assert figures["gain_strobe"] == pytest.approx(gain, rel=0.02)
     assert figures["az_step_v"] == pytest.approx(step, rel=0.02)
     assert figures["az_settle_ns"] == pytest.approx(settle, abs=0.1)
+
+
+NOISE = os.path.join(ROOT, "benches", "preamp_noise.sp")
+BOLTZMANN, KELVIN = 1.380649e-23, 300.15
+
+
+def test_noise_density():
+    # the stand-in's only noise is the thermal noise of its two output resistors
+    figures = spice.run(spice.bench_with_cell(NOISE, LINEAR, VDD))
+    expected = np.sqrt(8 * BOLTZMANN * KELVIN / (RO * GM ** 2)) * 1e9
+    for name in ("noise_1mhz_nv", "noise_10mhz_nv", "noise_100mhz_nv", "noise_1ghz_nv"):
+        assert figures[name] == pytest.approx(expected, rel=0.01), name
