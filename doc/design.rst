@@ -225,14 +225,16 @@ device, L and gm/ID at equal current, with fixed seeds. Each file's header names
 checksums, the start-up lines and the sweep, and a table is rebuilt only when they change. A cold
 build took 209 s on two cores.
 
-``tests/py/test_tables.py`` holds the tables to other calculations. One lookup equals scipy's
+``tests/py/test_tables.py`` holds the tables to other calculations. The figures below are from a run
+of it on commit 4e786cc, and every test run prints them again. One lookup equals scipy's
 interpolation of the same file to 1e-9. gm/ID at the weak-inversion end of the nfet at L 4 um reads
 33.86 against 1/(n UT) = 34.05 with n = 1.1355 from the model card. One mismatch sigma (nfet, L 0.5 um,
-gm/ID 14) reads 4.92 mV against 4.27 mV from a separate run with another seed and equal-VGS pairs. At
-seven operating points of the preamplifier's kind the table's VGS for the simulated current is within
-2 mV of ngspice, except the pfet bias diode at L 2 um and a 1.1 um finger, which is 11 mV off and stays
-in the tests as a listed miss. The noise factor at the input pair's bias reads 1.060 against 1.093
-from a direct ``.noise`` run.
+gm/ID 14) reads 6.05 mV against 5.58 mV from a separate run with another seed and equal-VGS pairs. The
+total gate capacitance reads 1.455 fF/um against 1.450 fF/um from an AC gate current. At six operating
+points of the preamplifier's kind the table's VGS for the simulated current is within 1.8 mV of
+ngspice, and the ss table is 36 to 67 mV away at the same points. The seventh, the pfet bias diode at
+L 2 um with a 1.1 um finger, is 11.2 mV off and stays in the tests as a listed miss. The noise factor
+at the input pair's bias reads 1.060 against 1.093 from a direct ``.noise`` run.
 
 The procedure
 ~~~~~~~~~~~~~
@@ -327,7 +329,7 @@ these bands at the simulated voltages. Every device's predicted VGS is within 3.
 1.3 % of ngspice.
 
 The planted fault ``tests/faults/ss_table.patch`` makes every tt lookup read the ss table. The sizing
-then predicts VGS from the slow models while the check simulates at tt. Run by hand on a patched copy
+then predicts VGS from the slow models while the check simulates at tt. Run on a patched copy
 of commit 25f796b, the figures stayed within 25 %, as review finding R12 expected (the DC gain moved
 most, to +17.5 %), but every device's VGS was 29 to 126 mV off and the tables themselves read 133 mV
 off at XMPC, so the check failed with "prediction off". The faults check of signoff counts it as

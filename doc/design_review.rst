@@ -182,13 +182,15 @@ tests or a rule in a pending reason.
      - high
      - The kit on this machine draws the mismatch of these devices in ``delvto`` only, as
        ``sw_mm_vth0`` over sqrt(l w mult), with 8.2 mV um for the nfet and 12 mV um for the pfet
-       (``models_global.spice``). The sigma of a pair is flat over gm/ID within about 2.5 %. A
-       ``m=4`` instance draws one sample for all four copies (7.0 mV for w 4 m 4, as for w 4 alone,
-       against 3.5 mV for w 4 mult 4), so a Monte Carlo run would show twice the physical offset of
-       the input pair.
+       (``models_global.spice``). In the nfet table of commit 4e786cc the sigma of a pair moves by less
+       than 1 % over gm/ID 6 to 17 at each length. A ``m=4`` instance draws one sample for all four
+       copies. Forty diode pairs at 10 uA and seed 7 gave 7.68 mV for w 4 m 4, as for w 4 alone
+       (7.71 mV), against 3.85 mV for w 16 and 3.86 mV for w 4 mult 4, so a Monte Carlo run would show
+       twice the physical offset of the input pair.
      - The mismatch tables scale with 1/sqrt(L W M). The offset bench must give every finger its own
        sample, which the pending row ``azcomp:spec:offset`` now says.
-     - Not built yet (offset bench), pending ``azcomp:spec:offset``.
+     - ``tests/py/test_mismatch_multiplier.py`` repeats the probe in every test run. The offset bench is
+       not built yet, pending ``azcomp:spec:offset``.
    * - E3
      - medium
      - signoff starts ngspice with its own start-up file (``ngbehavior=hsa``, ``ng_nomodcheck``,
