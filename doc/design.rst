@@ -223,7 +223,7 @@ the drain noise at 100 MHz, from a ``.noise`` run per VGS step, at VDS 0.4, 0.8 
 0.5, 1 and 1.5 V. The mismatch table holds the sigma of the VGS difference of 40 matched pairs per
 device, L and gm/ID at equal current, with fixed seeds. Each file's header names the model files'
 checksums, the start-up lines and the sweep, and a table is rebuilt only when they change. A cold
-build took 209 s on two cores.
+build took 189 s on two cores in the test run of commit 1d03cf3 (see "Run time").
 
 ``tests/py/test_tables.py`` holds the tables to other calculations. The figures below are from a run
 of it on commit 4e786cc, and every test run prints them again. One lookup equals scipy's
@@ -277,7 +277,8 @@ The prediction check
 ``floz check specs/azcomp.tcl`` sizes again, runs ``preamp_loop``, ``preamp_step``, ``preamp_noise``
 and an operating-point deck of every device on the generated netlist at tt and 27 C, and prints the
 table below. A figure more than 25 % off, or a device outside its bands, fails with "prediction off".
-The figures come from the run of ``floz check`` on commit 25f796b.
+The figures come from the run of ``floz check`` on commit 25f796b, and the test run of commit 1d03cf3
+printed the same table.
 
 .. list-table::
    :header-rows: 1
@@ -332,8 +333,8 @@ The planted fault ``tests/faults/ss_table.patch`` makes every tt lookup read the
 then predicts VGS from the slow models while the check simulates at tt. Run on a patched copy
 of commit 25f796b, the figures stayed within 25 %, as review finding R12 expected (the DC gain moved
 most, to +17.5 %), but every device's VGS was 29 to 126 mV off and the tables themselves read 133 mV
-off at XMPC, so the check failed with "prediction off". The faults check of signoff counts it as
-caught in every run.
+off at XMPC, so the check failed with "prediction off". The faults check of signoff counted it as
+caught in the test run of commit 1d03cf3.
 
 Output common-mode window
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -590,13 +591,14 @@ cell's 46.6. The latch will be sized for this value, not for the typical one.
 Run time
 ~~~~~~~~
 
-We ran ``.ci/run`` on a fresh clone, with an empty HOME and pinned to two cores (``taskset -c 0,1``),
-on commit 9aaec2f. ``make test`` took 230 s, of which the whole
-``signoff run`` took 217 s. Inside it, the spec check took 199 s for the 30 runs of the two preamplifier
-benches on the extracted netlist, drc 10 s, pex 12 s, lvs 3 s and the planted diffusion-spacing fault
-17 s. The same ``make test`` took 78 s on eight cores.
+We ran ``.ci/run`` on a fresh clone of commit 1d03cf3, with an empty HOME and pinned to two cores
+(``taskset -c 2,3``). ``make test`` took 528 s. The cold build of the tables took 189 s, ``floz size``
+7 s, the Python checks 38 s and ``floz check`` 11 s. The whole ``signoff run`` took 235 s. Inside it,
+the spec check took 209 s for the 30 runs of the two preamplifier benches on the extracted netlist,
+drc 10 s, pex 14 s, lvs 4 s, and the faults check 24 s for the planted diffusion-spacing and ss-table
+faults, both caught. The extracted figures of that run equal those of the tables above.
 
-One run of each bench on the extracted netlist at tt and 27 C, with one ngspice thread, took 6.6 s for
-``preamp_loop`` and 15.6 s for ``preamp_step``, so the fifteen points cost about 330 core-seconds. The
-plan budgets 5400 core-seconds for the whole comparator, and the preamplifier's own rows take about
-6 % of it.
+One run of each bench on the extracted netlist at tt and 27 C, with one ngspice thread, took 5.5 s for
+``preamp_loop`` and 17.4 s for ``preamp_step`` on the same tree, so the fifteen points cost about
+340 core-seconds. The plan budgets 5400 core-seconds for the whole comparator. The preamplifier's
+rows take about 6 % of it and the tables about 7 %, since their decks run in parallel on both cores.
