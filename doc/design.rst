@@ -50,7 +50,7 @@ Devices
 
 Every device is a thick-oxide ``nfet_g5v0d10v5`` or ``pfet_g5v0d10v5``. NMOS bodies are on VSS and
 PMOS bodies on VDD. W is the total width of a device, in um. The currents are the simulated ones at tt
-and 27 C from ``floz check``.
+and 27 C from the run of ``floz check`` on commit 25f796b.
 
 .. list-table::
    :header-rows: 1
@@ -239,7 +239,8 @@ at the input pair's bias reads 1.060 against 1.093 from a direct ``.noise`` run.
 The procedure
 ~~~~~~~~~~~~~
 
-``floz size`` works at tt and 27 C, on the tt tables.
+``floz size`` works at tt and 27 C, on the tt tables. The figures in the steps come from its run on
+commit 25f796b, which the test run of commit 1d03cf3 repeated.
 
 1. The input pair takes half the tail current at ``input_gm_over_id``. Its VGS sets the tail node
    below VCMI, and the body bias that follows changes the VGS again, so the two are solved together.
@@ -352,7 +353,7 @@ The window for VCMI itself runs from 1.3 V to 2.4 V. The lower end is the input 
 (about 0.9 V) plus the tail's saturation voltage (0.24 V) and 0.15 V of margin. The upper end leaves 0.9 V of
 gate drive to the NMOS device of a feedback transmission gate at 3.3 V. VCMI follows the two diodes of
 the reference, so it moves by about -2.3 mV/K. At 27 C it is 1.84 V, and it spans 1.42 V to 2.19 V over
-the corners and temperatures on the extracted netlist.
+the corners and temperatures on the extracted netlist, in the signoff run of commit 25f796b.
 
 Note that at 2.2 V an NMOS switch alone has little gate drive left, so the feedback switches must be
 transmission gates or PMOS devices. This is a requirement on ``floz_switches``.

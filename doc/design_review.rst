@@ -171,9 +171,10 @@ tests or a rule in a pending reason.
    * - E1
      - high
      - ngspice's operating-point ``cgg`` and ``cgd`` of these devices leave out the overlap
-       capacitances. At the input pair's bias the gate capacitance is 1.43 fF/um from the AC gate
-       current against 0.79 fF/um from ``cgg``, so the hand calculation's Cin of 71 fF was about half
-       the real one.
+       capacitances. In the capacitance check of ``tests/py/test_tables.py`` (nfet, L 0.5 um, VGS
+       1.2 V, VDS 1.65 V) the AC gate current gives 1.450 fF/um and ``cgg`` alone 0.835 fF/um, and the
+       hand calculation's Cin of 71 fF, taken from ``cgg``, was about half the real one (164 fF for the
+       generated pair in ``floz check``).
      - The tables add ``cgso`` and ``cgdo`` to the capacitances, and ``floz check`` does the same for
        the simulated Cin.
      - The capacitance check against an AC gate current in ``tests/py/test_tables.py``, and the
@@ -194,21 +195,25 @@ tests or a rule in a pending reason.
    * - E3
      - medium
      - signoff starts ngspice with its own start-up file (``ngbehavior=hsa``, ``ng_nomodcheck``,
-       ``norefvalue``, ``numdgt=10``), which moved the preamplifier's supply current by 1.3 % against a
-       plain run of the same deck.
+       ``norefvalue``, ``numdgt=10``). On commit 25f796b, ``signoff sim signoff/azcomp.toml preamp_loop
+       --schematic --corner tt`` read 298.3 uA of supply current at 27 C, and its own deck run by
+       ngspice without that file read 302.2 uA, 1.3 % more.
      - floz and the Python checks write the same start-up lines into every run folder, and the tables'
        headers name them, so a change rebuilds the tables.
      - ``tests/tcl/ngspice.test`` and every run of ``floz check``.
    * - E4
      - high
-     - Linear interpolation between VSB 0.5 and 1 V gave 0.89 uA/um where ngspice gives 0.65 uA/um
-       at the input pair's bias, and the first sizing made the pair twice as wide as needed.
+     - The first table build of this work, never committed, interpolated linearly on a VSB grid of
+       0.5 V. At the input pair's bias (L 0.5 um, VDS 0.37 V, VSB 0.8 V, VGS 1.0 V) it gave
+       0.89 uA/um where a direct ngspice operating point gives 0.65 uA/um, and the sizing run on it
+       made the pair twice as wide as needed.
      - The tables interpolate id, gm, gds and gmbs in their logarithm, on a VSB grid of 0.25 V.
      - The accuracy cases of ``tests/py/test_tables.py`` and the table column of ``floz check``.
    * - E5
      - high
-     - The per-micron current of these devices depends on the finger width, by up to +100 % for a
-       1.5 um pfet against the 10 um reference width.
+     - The per-micron current of these devices depends on the finger width. Direct operating points
+       at the bias of gm/ID 15, run while the width table was designed, gave +97 to +112 % for a
+       1.5 um pfet against the 10 um reference width, and -8 to +3 % for the nfet from 1.5 to 21 um.
      - A width table per device and corner corrects each lookup for the finger width (1 to 30 um).
      - The width cross-check and accuracy cases of ``tests/py/test_tables.py``. One case, the pfet
        bias diode at L 2 um and W 1.1 um, is 11 mV off and stays in the tests as a listed miss.

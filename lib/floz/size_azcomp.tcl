@@ -2,7 +2,6 @@
 
 namespace eval floz::size {
     variable corner tt
-    variable temperature 27
     variable knobs {
         caz pF alpha_min 1 input_wiring fF mim_low 1 noise_share 1
         tail_current uA input_length um input_gm_over_id 1/V input_vds V
@@ -129,15 +128,15 @@ proc floz::size::by_vgs {name device length vds vsb vgs current target} {
     return [list $width $count [operate $device $length $vds $vsb $vgs $width $finger]]
 }
 
-proc floz::size::add {design name nets model width length count multiplier op role} {
+# The operating point of each device is filled in later by floz::size::operating
+proc floz::size::add {design name nets model width length count multiplier role} {
     dict set design devices $name [dict create nets $nets model $model w $width l $length \
-        nf $count m $multiplier op $op role $role]
+        nf $count m $multiplier op {} role $role]
     return $design
 }
 
 # Input pair with Caz, until alpha reaches its least value and the noise fits
 proc floz::size::input_pair {spec extra} {
-    set vdd [dict get $spec supply_v]
     set current [expr {[knob $spec tail_current] * 1e-6 / 2}]
     set length [knob $spec input_length]
     set vcmi [knob $spec vcm_target]
@@ -146,7 +145,6 @@ proc floz::size::input_pair {spec extra} {
     set wiring [expr {[knob $spec input_wiring] * 1e-15}]
     set alpha_min [knob $spec alpha_min]
     set start [knob $spec input_gm_over_id]
-    set steps {}
 
     for {set attempt 0} {$attempt < 40} {incr attempt} {
         set gm_over_id [expr {$start - $attempt % 10}]
@@ -180,12 +178,11 @@ proc floz::size::input_pair {spec extra} {
             * [dict get $cascode gm] / ([dict get $cascode gm] + [dict get $cascode gmbs])}]
         set cin [expr {[dict get $op cgg] + [dict get $op cgd] * $miller}]
         set alpha [expr {$caz_now / ($caz_now + $cin + $wiring)}]
-        lappend steps [list $caz_now $gm_over_id $width $cin $alpha]
         if {$alpha < $alpha_min} {
             continue
         }
-        return [dict create width $width count $count op $op tail $tail caz $caz_now cin $cin \
-            alpha $alpha miller $miller gm_over_id $gm_over_id steps $steps]
+        return [dict create width $width count $count tail $tail caz $caz_now alpha $alpha \
+            gm_over_id $gm_over_id]
     }
     floz::fail "floz_preamp XM1: no input pair reaches alpha $alpha_min with Caz up to [expr {$caz_now * 1e12}] pF"
 }
@@ -211,16 +208,16 @@ proc floz::size::preamp {spec {extra 0}} {
     set node_x [expr {$tail + [knob $spec input_vds]}]
     set finger [expr {[dict get $pair width] / [dict get $pair count]}]
     set count [dict get $pair count]
-    set design [add $design XM1 {X1 GP TAIL VSS} $nmodel $finger $short 1 $count [dict get $pair op] "input pair"]
-    set design [add $design XM2 {X2 GM TAIL VSS} $nmodel $finger $short 1 $count [dict get $pair op] "input pair"]
-    set design [add $design XMD1 {VSS VSS VSS VSS} $nmodel $finger $short 1 4 {} "dummy fingers"]
+    set design [add $design XM1 {X1 GP TAIL VSS} $nmodel $finger $short 1 $count "input pair"]
+    set design [add $design XM2 {X2 GM TAIL VSS} $nmodel $finger $short 1 $count "input pair"]
+    set design [add $design XMD1 {VSS VSS VSS VSS} $nmodel $finger $short 1 4 "dummy fingers"]
 
     # NMOS cascodes
     lassign [by_gm_over_id XM3 $n $short [expr {$vcmi - $node_x}] $node_x \
         [knob $spec nmos_cascode_gm_over_id] $half $target] width count op
     set vcasn [expr {$node_x + [dict get $op vgs]}]
-    set design [add $design XM3 {OM VCASN X1 VSS} $nmodel $width $short $count 1 $op "NMOS cascode"]
-    set design [add $design XM4 {OP VCASN X2 VSS} $nmodel $width $short $count 1 $op "NMOS cascode"]
+    set design [add $design XM3 {OM VCASN X1 VSS} $nmodel $width $short $count 1 "NMOS cascode"]
+    set design [add $design XM4 {OP VCASN X2 VSS} $nmodel $width $short $count 1 "NMOS cascode"]
 
     # PMOS loads, then cascodes in the headroom left
     set load_vsd [knob $spec load_vsd]
@@ -231,10 +228,10 @@ proc floz::size::preamp {spec {extra 0}} {
     lassign [by_gm_over_id XM7 $p $short $casp_vsd $load_vsd [knob $spec pmos_cascode_gm_over_id] \
         $half $target] width count op
     set vcasp [expr {$vdd - $load_vsd - [dict get $op vgs]}]
-    set design [add $design XM7 {OM VCASP Y1 VDD} $pmodel $width $short $count 1 $op "PMOS cascode"]
-    set design [add $design XM8 {OP VCASP Y2 VDD} $pmodel $width $short $count 1 $op "PMOS cascode"]
-    set design [add $design XM5 {Y1 VPL VDD VDD} $pmodel $load_width $load_length $load_count 1 $load_op "PMOS load"]
-    set design [add $design XM6 {Y2 VPL VDD VDD} $pmodel $load_width $load_length $load_count 1 $load_op "PMOS load"]
+    set design [add $design XM7 {OM VCASP Y1 VDD} $pmodel $width $short $count 1 "PMOS cascode"]
+    set design [add $design XM8 {OP VCASP Y2 VDD} $pmodel $width $short $count 1 "PMOS cascode"]
+    set design [add $design XM5 {Y1 VPL VDD VDD} $pmodel $load_width $load_length $load_count 1 "PMOS load"]
+    set design [add $design XM6 {Y2 VPL VDD VDD} $pmodel $load_width $load_length $load_count 1 "PMOS load"]
 
     # tail, mirrored from the IBIAS diode
     lassign [by_gm_over_id XMB0 $n $long gate 0 [knob $spec bias_gm_over_id] $reference $target] \
@@ -242,8 +239,7 @@ proc floz::size::preamp {spec {extra 0}} {
     set vbn [dict get $bias_op vgs]
     set ratio [expr {round([knob $spec tail_current] * 1e-6 / $reference)}]
     lassign [fingers floz_preamp XMT [expr {$ratio * $bias_width}] $target 2] width count
-    set design [add $design XMT {TAIL IBIAS VSS VSS} $nmodel $width $long $count 1 \
-        [operate $n $long $tail 0 $vbn $width] "tail"]
+    set design [add $design XMT {TAIL IBIAS VSS VSS} $nmodel $width $long $count 1 "tail"]
 
     # common-mode feedback: two difference pairs into the diode that drives the loads
     set cmfb_tail [expr {[knob $spec cmfb_tail_current] * 1e-6}]
@@ -252,26 +248,22 @@ proc floz::size::preamp {spec {extra 0}} {
     set node_cs [expr {$vcmi - [dict get $op vgs]}]
     set vgs [solve_vgs $n $long [expr {$vdd - $node_cs}] $node_cs $width [expr {$cmfb_tail / 2}]]
     set node_cs [expr {$vcmi - $vgs}]
-    set op [operate $n $long [expr {$vdd - $node_cs}] $node_cs $vgs $width]
-    set reference_op [operate $n $long [expr {$vpl - $node_cs}] $node_cs $vgs $width]
-    set design [add $design XMC1 {VDD OP CS1 VSS} $nmodel $width $long $count 1 $op "CMFB pair"]
-    set design [add $design XMC2 {VPL VCM CS1 VSS} $nmodel $width $long $count 1 $reference_op "CMFB pair"]
-    set design [add $design XMC3 {VDD OM CS2 VSS} $nmodel $width $long $count 1 $op "CMFB pair"]
-    set design [add $design XMC4 {VPL VCM CS2 VSS} $nmodel $width $long $count 1 $reference_op "CMFB pair"]
+    set design [add $design XMC1 {VDD OP CS1 VSS} $nmodel $width $long $count 1 "CMFB pair"]
+    set design [add $design XMC2 {VPL VCM CS1 VSS} $nmodel $width $long $count 1 "CMFB pair"]
+    set design [add $design XMC3 {VDD OM CS2 VSS} $nmodel $width $long $count 1 "CMFB pair"]
+    set design [add $design XMC4 {VPL VCM CS2 VSS} $nmodel $width $long $count 1 "CMFB pair"]
     set ratio [expr {$cmfb_tail / $reference}]
     lassign [fingers floz_preamp XMCT1 [expr {$ratio * $bias_width}] $target] width count
     if {$count < 2 && $ratio >= 2} {
         set count 2
     }
-    set op [operate $n $long $node_cs 0 $vbn $width]
-    set design [add $design XMCT1 {CS1 IBIAS VSS VSS} $nmodel $width $long $count 1 $op "CMFB tail"]
-    set design [add $design XMCT2 {CS2 IBIAS VSS VSS} $nmodel $width $long $count 1 $op "CMFB tail"]
+    set design [add $design XMCT1 {CS1 IBIAS VSS VSS} $nmodel $width $long $count 1 "CMFB tail"]
+    set design [add $design XMCT2 {CS2 IBIAS VSS VSS} $nmodel $width $long $count 1 "CMFB tail"]
     lassign [fingers floz_preamp XMC5 [expr {$load_width * $cmfb_tail / $half}] $target] width count
-    set op [operate $p $load_length gate 0 [dict get $load_op vgs] $width]
-    set design [add $design XMC5 {VPL VPL VDD VDD} $pmodel $width $load_length $count 1 $op "CMFB diode"]
+    set design [add $design XMC5 {VPL VPL VDD VDD} $pmodel $width $load_length $count 1 "CMFB diode"]
 
     # bias mirrors
-    set design [add $design XMB0 {IBIAS IBIAS VSS VSS} $nmodel $bias_width $long $bias_count 1 $bias_op "IBIAS diode"]
+    set design [add $design XMB0 {IBIAS IBIAS VSS VSS} $nmodel $bias_width $long $bias_count 1 "IBIAS diode"]
     lassign [by_gm_over_id XMP0 $p $long gate 0 [knob $spec bias_gm_over_id] $reference $target] \
         pbias_width pbias_count pbias_op
     set vbp [expr {$vdd - [dict get $pbias_op vgs]}]
@@ -301,22 +293,17 @@ proc floz::size::preamp {spec {extra 0}} {
     set pc_length $length
 
     foreach {name nets} {XMB1 {VBP IBIAS VSS VSS} XMB2 {VCASP IBIAS VSS VSS}} {
-        set drain [expr {$name eq "XMB1" ? $vbp : $vcasp}]
-        set design [add $design $name $nets $nmodel $bias_width $long $bias_count 1 \
-            [operate $n $long $drain 0 $vbn $bias_width] "bias mirror"]
+        set design [add $design $name $nets $nmodel $bias_width $long $bias_count 1 "bias mirror"]
     }
-    set design [add $design XMP0 {VBP VBP VDD VDD} $pmodel $pbias_width $long $pbias_count 1 $pbias_op "bias diode"]
-    foreach {name nets drain} [list XMP1 {VCM VBP VDD VDD} [expr {$vdd - $vcm}] \
-            XMP2 {VCASN VBP VDD VDD} [expr {$vdd - $vcasn}]] {
-        set design [add $design $name $nets $pmodel $pbias_width $long $pbias_count 1 \
-            [operate $p $long $drain 0 [dict get $pbias_op vgs] $pbias_width] "bias mirror"]
+    set design [add $design XMP0 {VBP VBP VDD VDD} $pmodel $pbias_width $long $pbias_count 1 "bias diode"]
+    foreach {name nets} {XMP1 {VCM VBP VDD VDD} XMP2 {VCASN VBP VDD VDD}} {
+        set design [add $design $name $nets $pmodel $pbias_width $long $pbias_count 1 "bias mirror"]
     }
-    set design [add $design XMPC {VCASP VCASP VDD VDD} $pmodel $pc_width $pc_length $pc_count 1 $pc_op \
-        "PMOS cascode bias"]
-    set design [add $design XMRB {VCM VCM RA VSS} $nmodel $rb_width $short $rb_count 1 $rb_op "CM reference"]
-    set design [add $design XMRA {RA RA VSS VSS} $nmodel $ra_width $long $ra_count 1 $ra_op "CM reference"]
-    set design [add $design XMCB {VCASN VCASN CA VSS} $nmodel $cb_width $short $cb_count 1 $cb_op "cascode bias"]
-    set design [add $design XMCA {CA CA VSS VSS} $nmodel $ca_width 2 $ca_count 1 $ca_op "cascode bias"]
+    set design [add $design XMPC {VCASP VCASP VDD VDD} $pmodel $pc_width $pc_length $pc_count 1 "PMOS cascode bias"]
+    set design [add $design XMRB {VCM VCM RA VSS} $nmodel $rb_width $short $rb_count 1 "CM reference"]
+    set design [add $design XMRA {RA RA VSS VSS} $nmodel $ra_width $long $ra_count 1 "CM reference"]
+    set design [add $design XMCB {VCASN VCASN CA VSS} $nmodel $cb_width $short $cb_count 1 "cascode bias"]
+    set design [add $design XMCA {CA CA VSS VSS} $nmodel $ca_width 2 $ca_count 1 "cascode bias"]
 
     dict set design nodes [dict create VCMI $vcmi TAIL $tail X1 $node_x Y1 [expr {$vdd - $load_vsd}] VCASN $vcasn VPL $vpl \
         VCASP $vcasp CS1 $node_cs VBN $vbn VBP $vbp VCM $vcm RA $node_ra CA $node_ca]
@@ -331,7 +318,6 @@ proc floz::size::sized {spec} {
     for {set extra 0} {$extra < 8} {incr extra} {
         set design [operating $spec [preamp $spec $extra]]
         set figures [floz::predict::preamp $spec $design]
-        dict set design attempts $extra [dict get $figures noise_hot_uv]
         if {[dict get $figures noise_hot_uv] <= $budget} {
             return [list $design $figures]
         }

@@ -236,12 +236,18 @@ def test_gate_capacitance_against_ac():
         "gate capacitance", spice.header().rstrip("\n"),
         "vd d 0 1.65", "vg g 0 dc 1.2 ac 1",
         f"x1 d g 0 0 sky130_fd_pr__nfet_g5v0d10v5 w={width} l=0.5 nf=1",
-        ".control", "set num_threads=1", f"ac lin 1 {frequency} {frequency}",
+        ".control", "set num_threads=1", "op",
+        "let cgg_op = @m.x1.msky130_fd_pr__nfet_g5v0d10v5[cgg]", "print cgg_op",
+        f"ac lin 1 {frequency} {frequency}",
         f"let cgg_ac = -imag(i(vg)) / (2 * pi * {frequency})", "print cgg_ac", ".endc", ".end", ""])
-    measured = spice.run(deck)["cgg_ac"] / width
+    figures = spice.run(deck)
+    measured = figures["cgg_ac"] / width
     table = lookup("point", "nfet_g5v0d10v5", "tt", 0.5, 1.65, 0, 1.2)["cgg"]
-    print(f"cgg table {table:.4e} F/um, ac {measured:.4e} F/um")
+    # the operating point's own cgg leaves out the overlap parts
+    intrinsic = figures["cgg_op"] / width
+    print(f"cgg table {table:.4e} F/um, ac {measured:.4e} F/um, op cgg alone {intrinsic:.4e} F/um")
     assert table == pytest.approx(measured, rel=0.03)
+    assert intrinsic < 0.8 * measured
 
 
 @pytest.mark.parametrize("device,length", [("nfet", 0.5), ("pfet", 1)])
