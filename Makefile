@@ -1,5 +1,6 @@
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS = floz_preamp
+CELLS = floz_preamp floz_latch floz_switches floz_caps floz_clkbuf floz_azcomp
+DRAWN = floz_preamp
 SPEC = specs/azcomp.tcl
 
 .PHONY: all tables size cells check layout signoff test clean
@@ -19,7 +20,7 @@ cells: size
 check:
 	./floz check $(SPEC)
 
-layout: $(CELLS:%=build/gds/%.gds)
+layout: $(DRAWN:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.tcl cells/%.spice layout/netlist_sizes.tcl
 	$(MAGIC) $< </dev/null

@@ -1,6 +1,114 @@
 Design notes
 ============
 
+The comparator
+--------------
+
+``floz_azcomp`` is an auto-zeroed comparator with input offset storage. Two auto-zero capacitors
+(Caz+ and Caz-) sit in front of the telescopic-cascode preamplifier ``floz_preamp``, which drives a
+StrongARM latch with an SR latch of NAND gates (``floz_latch``). The transmission gates of
+``floz_switches`` connect the capacitors, and ``floz_clkbuf`` buffers the four phases and makes their
+complements. The auto-zero capacitors are ``floz_caps``. Every cell is sized by ``floz size
+specs/azcomp.tcl``, which writes its netlist to ``build/cells/``, and ``make cells`` copies them to
+``cells/``.
+
+In auto-zero (PHI_AZ and PHI_AZD high) each preamplifier input is tied to the output of its own half,
+g+ to om and g- to op, and both outer plates a+ and a- sit on INN. Each capacitor then stores INN
+minus the amplifier's common mode and offset. PHI_AZ opens first and PHI_AZD a little later, so the
+feedback gates inject a charge that does not depend on the input. In compare (PHI_SMP high) a+ moves
+to INP while a- stays on INN through gates of the same size. The preamplifier integrates INP minus INN
+until STROBE fires the latch, and the SR latch holds the decision while the latch resets. A short
+pulse at the rising edge of PHI_AZ (RESET) closes a gate between g+ and g-, so that the auto-zero
+after a full-scale compare starts with no difference between them.
+
+op rises with g+, g+ follows a+ and a+ follows INP in compare, and the latch's INP input is op. OUTP is
+therefore high exactly when INP minus INN is above the trip point. The six-cycle bench below checks
+this polarity at every corner.
+
+Ports of floz_azcomp
+~~~~~~~~~~~~~~~~~~~~
+
+The ports are in the order of the subcircuit line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - description
+   * - INP, INN
+     - input
+     - signal inputs, 0 to VDD
+   * - PHI_AZ, PHI_AZD, PHI_SMP, STROBE
+     - input
+     - phases from VSS to VDD, buffered inside the block. PHI_AZ must fall before PHI_AZD, and
+       PHI_SMP must rise after PHI_AZD has fallen. The least gaps at the pins follow with the phase
+       generator.
+   * - OUTP, OUTN
+     - output
+     - decision, held by the SR latch from the strobe until the next one
+   * - IBIAS
+     - input
+     - 10 uA reference current sunk by the block
+   * - VDD, VSS
+     - supply
+     - 3.3 V
+
+Budget
+~~~~~~
+
+The specification binds the residual offset (3 mV as abs(mean) + 3 sigma), the noise (0.5 mV rms),
+the decision delay at 1 mV (6 ns) and the supply current (600 uA). We split each limit among the cells
+as below, and every row of a cell takes its limit from this table. alpha is 0.842 and the
+preamplifier's least gain at strobe over the corners is 49.6 (sf, 125 C, on the extracted netlist,
+from ``signoff sim signoff/azcomp.toml preamp_step`` on the tree of this sizing), so the latch sees
+1 mV at the input as at least 41.8 mV. The latch's bench and its delay row use 37 mV, a little less.
+
+.. list-table::
+   :header-rows: 1
+
+   * - limit
+     - share
+     - row and its limit
+   * - offset, 3 mV
+     - the latch takes a quarter, 0.75 mV as 3 sigma at the input, which is 10.44 mV sigma at the latch
+       (0.25 mV times 0.842 times 49.6)
+     - latch_offset, sigma at most 10.4 mV
+   * - offset, 3 mV
+     - the memory of a full-scale compare takes a tenth of the 1 mV test input
+     - az_recovery, at most 100 uV
+   * - delay, 6 ns
+     - the latch takes 3 ns from 37 mV, including its SR latch; the phase buffers, the preamplifier's
+       integration and margin take the rest
+     - latch_delay, at most 3 ns
+   * - delay, 6 ns
+     - regeneration must fit in the latch's 3 ns less about 0.5 ns of integration, over
+       ln(1.65 V / 37 mV) = 3.8 time constants
+     - latch_tau, at most 650 ps
+   * - current, 600 uA
+     - the preamplifier takes 340 uA, the phase buffers with their gate loads and the latch 130 uA,
+       and 130 uA is left for spread
+     - preamp_current, at most 340 uA, and clkbuf_current, at most 130 uA
+   * - auto-zero time, 10 ns of slots 0 and 1
+     - seven time constants of the gates and Caz, 1.43 kOhm in all, shared equally by the input and
+       feedback gates
+     - switch_ron_input and switch_ron_feedback, at most 714 Ohm
+   * - alpha at least 0.7, noise share 250 uV at 125 C, loop UGF at least 101 MHz
+     - Caz from 0.512 pF (the noise share, with alpha needing 0.43 pF) to 2.534 pF (the unity-gain
+       frequency), at any capacitor corner, as floz size computes them
+     - caz, 0.52 to 2.53 pF
+   * - non-overlap, 0.5 ns at the switch gates
+     - a buffered edge no longer than the least gap, and a fifth of the gap for the skew of a phase
+       against its complement
+     - clkbuf_edge at most 0.5 ns, clkbuf_skew and reset_skew at most 100 ps
+   * - auto-zero time
+     - the reset pulse must last two time constants of the equalizing gate with the capacitors on
+       g+ and g- (about 0.15 ns each), and leave 9 ns of PHI_AZ to the loop
+     - reset_pulse, 0.3 to 2 ns
+
+The offset share of the latch is split again in power. Its input pair takes one half and its
+cross-coupled nmos pair four tenths, and the cross-coupled pmos pair the rest.
+
 The preamplifier
 ----------------
 
@@ -154,6 +262,166 @@ must hold its common mode in compare as well as in auto-zero, with no phase of i
 switched-capacitor CMFB, and the device list has no resistor to sense the common mode with. The two
 pairs compare OP and OM with VCM, and their reference sides feed the diode XMC5, whose gate drives the
 loads. The CMFB draws 40 uA.
+
+Common-mode loop
+~~~~~~~~~~~~~~~~
+
+The common-mode loop runs from the outputs through the CMFB pairs and the diode XMC5 to the load gates.
+It cannot be opened on the extracted netlist, so ``benches/preamp_cm.sp`` holds the cell in auto-zero and
+steps the CM reference by 3 mV through a large capacitor. VCM feeds only the reference side of the
+CMFB pairs, so the output common mode answers as the closed loop, and the bench prints its overshoot
+(``cm_overshoot_pct``), its settling to 1 % and the size of the step. The row ``preamp_cm_step`` allows
+10 %, the overshoot of a second-order loop with about 60 degrees of phase margin, as for the
+differential loop.
+
+The first sizing ran the CMFB pairs at gm/ID 13. Opened at the load gates with both injections, that
+loop had 40 dB of gain, a crossing at 53 MHz and 63 degrees of phase margin at tt and 27 C, and the
+reference step overshot by 9.3 % on the schematic and 12.7 % on the extracted netlist. The pole at the
+load gates, where XMC5 drives the large loads, is close to the crossing. At gm/ID 8 the pairs' gm is
+lower and so is the crossing, and the overshoot fell to 3.6 % on the schematic with the same current.
+gm/ID 10 gave 6.2 %, and doubling the CMFB current gave 1.7 % but would break the 340 uA row.
+
+The lower gm/ID made the CMFB pairs' gate-source voltages differ more between their sense and
+reference sides, and VCMI at sf and 125 C fell to 1.40 V. The NMOS cascode's drain-source voltage there
+is the input pair's VGS less the chosen 0.4 V, and its margin fell to 1 mV. We lowered the input pair's
+drain-source voltage to 0.35 V, which needed the noise table to reach VDS 0.3 V. The least margin is
+now 0.16 V at sf and 125 C, with the input pair's 0.19 V at fs and -40 C close behind.
+
+The latch
+---------
+
+``floz_latch`` is a StrongARM latch with a NAND SR latch. The input pair XMI1 and XMI2 (gates INP and
+INN) stands on the tail XMT, which STROBE turns on. Above the pair the cross-coupled nmos XMN1 and XMN2
+and pmos XMP1 and XMP2 regenerate on the nodes LN and LP, and LN falls when INP is above INN. While
+STROBE is low, four reset pfets pull LN, LP and the pair's drains XP and XN to VDD. Each of LN and LP
+drives two inverters, and the buffered nodes set the SR latch, OUTP = NAND(LNB, OUTN) and
+OUTN = NAND(LPB, OUTP). The SR latch holds the decision while the StrongARM resets.
+
+The first netlist of this cell drove the NAND gates from LN and LP directly. In the six-cycle bench the
+latch then kept its previous decision at 79 mV of input, because a NAND input loads its node by the
+Miller charge of the NAND's last state, and that favours the previous decision. The inverters load LN
+and LP equally whatever the SR latch holds.
+
+``floz size`` sizes the latch from the offset budget and then from the regeneration time constant.
+
+1. The latch's sigma may be 10.44 mV. The input pair takes half of it in power, 7.38 mV, and the
+   mismatch table at L 0.5 um and gm/ID 10 gives a width of 6.8 um.
+2. The cross-coupled nmos move the trip point by 0.59 times their own offset. This sensitivity came
+   from ``benches/latch.sp`` at tt and 27 C, with a 10 mV gate shift on one device at a time, on the
+   first sizes of the latch (the same runs gave 1.00 for the input pair and 0.18 for the pmos). With
+   four tenths of the variance the nmos pair may have 11.2 mV and needs 3.0 um. The pmos are twice as
+   wide.
+3. The width for the regeneration target of 150 ps is below these, so the mismatch sets the sizes.
+   The tail is twice the input pair, and the reset devices, inverters and NAND gates are the smallest
+   that the layout draws well (1 um nfets, 2 um pfets, and 2 um nfets in the NAND stacks).
+
+The first sizes had a 1 um cross-coupled pair, sized for the time constant alone, and were made for a
+least gain at strobe of 43.4, before the preamplifier changes under "Common-mode loop". Their 40
+samples gave a sigma of 13.6 mV against the 9.1 mV that the budget allowed then, and the gate shifts
+showed that the cross-coupled nmos gave most of it (9.7 mV). Step 2 was added for that.
+
+The predicted time constant is the node capacitance over gm at the regeneration point, with LN and LP
+at half the supply. The cross-coupled nmos stands on XP, whose voltage is solved so that it carries
+the input device's current, and the input device in triode below it degenerates its gm. The node
+holds the cdd and cgg of both cross-coupled devices, their cgd once more (it sees the differential
+swing twice), the reset drain, the inverter's gate, 5 fF of wiring and the drain junctions from the
+junction table. Without the degeneration and junctions the estimate was 30 ps against 49 ps simulated.
+The predicted sigma adds the input pair's table sigma and the two cross-coupled pairs' table sigmas
+weighted by their sensitivities. The sensitivities are themselves from a simulation, so the sigma
+check is not independent of the bench, and it would not notice a change of the latch's topology.
+
+``benches/latch.sp`` drives the latch alone at a common mode of 1.85 V with 10 fF on each output. A
+14-step bisection between -60 and +60 mV, one strobe cycle a step with ``alterparam`` and ``reset``,
+finds the trip point to 7.3 uV and prints ``latch_offset_mv``. It prints the threshold shift of XMI1 at
+the first and last steps and withholds the offset if they differ. The time constant comes from the
+growth of LN - LP from 50 to 450 mV at 1 mV above the trip point, and the delay from STROBE at half the
+supply to the rising output at +37 mV and -37 mV. ``.option reltol=1e-4`` is set because at the default
+tolerance the trip point moved by up to 0.3 mV with the time step.
+
+The switches
+------------
+
+``floz_switches`` holds seven transmission gates of equal length (0.5 um). XSA (a+ to INN on PHI_AZD)
+and XSS (a+ to INP on PHI_SMP) switch the input side, and XDA and XDS keep a- on INN through gates of the
+same size on the same phases, so that both capacitors see the same charge. XFP (g+ to om) and XFM (g- to
+op) close the auto-zero loop on PHI_AZ. XEQ joins g+ and g- during RESET. Each gate's nfet is on the
+phase and its pfet on the complement. VCMI reaches 2.21 V at fs and -40 C, where an nfet alone has
+little gate drive, so the feedback gates are transmission gates too.
+
+``floz size`` reads the on-conductance of a 5 um finger at VDS 0.05 V from the switch table, which
+covers VGS and VSB from 0 to 3.3 V. For a gate of n fingers with twice the width in pfets it finds the
+worst on-resistance over the signal range in 50 mV steps and takes the least n that meets the gate's
+share of 714 Ohm. The input gates are judged from 0 V to VDD and the feedback gates over the 1.3 to
+2.4 V window of the ``preamp_cm`` row. Both worst cases fall near 2.05 V, where both devices are weak,
+and three 5 um nfet fingers with six pfet fingers give 494 Ohm. The equalizing gate has the size of the
+feedback gates.
+
+``benches/switches.sp`` closes one phase at a time in four copies of the cell, drives 5 mV across each
+closed gate and sweeps its signal voltage, and prints the worst on-resistance of the input gates
+(``ron_input_ohm``) and of the feedback and equalizing gates (``ron_feedback_ohm``), with the voltage of
+each worst case and the largest difference between a+ and a- gates.
+
+Full-scale inputs
+~~~~~~~~~~~~~~~~~
+
+After a full-scale compare, a+ has moved by the whole input difference and g+ follows it by alpha, so g+
+leaves the rails. The feedback gate's junctions then conduct and disturb the charge on Caz+ (case C2
+of ``doc/design_review.rst``). The RESET pulse closes XEQ at the start of PHI_AZ, so the auto-zero loop
+starts with g+ equal to g-. We also tried resetting g+ and g- to the preamplifier's VCM instead. That
+node is a diode stack at 10 uA and cannot take the charge back quickly, and the residual grew (93 uV at
+tt 27 C and 372 uV at ss 125 C, against 67 uV and 208 uV with XEQ), so XEQ stayed.
+
+``benches/azcomp_cycle.sp`` runs the whole comparator through six cycles: +1 mV, -1 mV, INP at VDD with
+INN at 0, -1 mV, INP at 0 with INN at VDD, and +1 mV, around half the supply. It prints the extremes of
+g+ and g- (``gp_high_v``, ``gp_low_v``), alpha measured from the 1 mV steps, the count of wrong
+decisions, and ``az_residual_uv``: how far the auto-zero after each full-scale cycle leaves g+ - g- from
+where a 1 mV cycle leaves it, divided by alpha.
+
+The auto-zero capacitors
+------------------------
+
+``floz_caps`` draws Caz+ and Caz- each as four square ``cap_mim_m3_1`` units with the top plate on the
+preamplifier's gate (GP or GM) and the bottom plate on a+ or a-. The layout will place them in two rows
+in ABBA order inside a ring of 16 dummy units, so the netlist carries the dummies as their own devices
+with both plates on VSS. ``floz size`` reads the area capacitance and the edge growth of the unit from
+the kit's nominal capacitor file (2 fF/um2 and 0.15 um) and makes each unit 11.03 um square, 0.9999 pF
+for four units. A unit count that is no whole number, or a side outside 2 to 30 um, is refused.
+
+``benches/caps.sp`` measures Caz+ and Caz- from the reactance at 1 MHz and prints the smaller as
+``caz_pf``. The kit's MIM model has no capacitance to the substrate, so the bottom-plate ratio cannot
+be measured on the schematic and waits for the extracted layout.
+
+The phase buffers
+-----------------
+
+``floz_clkbuf`` drives the switch gates and the latch's strobe. Each phase reaches its nfet gates
+through two inverters and its pfet gates through an always-on transmission gate and one inverter, so the
+true and complement paths both have two stages. The strobe passes two inverters. RESET is made from
+PHI_AZ and PHI_AZ delayed by three slow inverters (L 1 um) in a NAND, and leaves through two stages on
+each of RESET and RESET_B in the same way as the phases. Its first netlist made RESET_B from RESET
+through one more inverter, which skewed the pair by 112 ps at tt and 27 C. The matched paths bring that
+to 61 ps.
+
+``floz size`` sizes each driver for the gate load of its net (cgg at full drive from the tables, plus
+10 fF of wiring) and a 10 to 90 % edge of 300 ps, from the current that the tables give over the swing,
+including the driver's own drains. The first stage and the delay gate are a quarter of the driver.
+The predicted current counts every buffered net charged once a period at 40 MHz.
+
+``benches/clkbuf.sp`` drives the cell with the phases of a 25 ns period and loads it with a copy of
+``floz_switches`` and a copy of ``floz_latch``. In the second period it prints the slowest edge, the
+skew of each phase against its complement and of RESET against RESET_B, the largest delay from a pin,
+the width and count of the RESET pulse, and the average supply current of the buffers, their loads and
+the latch.
+
+Rows of the cells
+-----------------
+
+signoff fails any row of a cell that has no layout yet ("has no layout yet"), and the locked pending
+list takes no new row. The rows of the latch, the switches, the capacitors, the phase buffers and the
+top therefore stand in ``signoff/azcomp.toml`` as stretch rows. signoff measures them on the schematic
+at every corner and temperature and prints them, but they gate nothing until their cells are drawn. The
+``floz:cell`` rows of ``signoff/pending`` name those that are not met. Each limit comes from the budget
+under "The comparator".
 
 Sizing
 ------

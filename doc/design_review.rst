@@ -87,17 +87,18 @@ Findings of the design review
    * - R10
      - medium
      - 3.3 V phases at a 5 V supply leave the input inverters' pfets on.
-     - The phases swing VDD at every supply.
-     - Not built yet (phase buffers), pending ``floz:cell:floz_clkbuf``.
+     - The phases swing VDD at every supply. ``floz_clkbuf`` runs from VDD and its first stages take
+       the pins directly.
+     - The ``clkbuf`` bench at 3.3 V. The 5 V rows need the tran bench, pending ``azcomp:spec:delay``.
    * - R11
      - high
      - The kit's mismatch for these devices has no Vth slope, so Pelgrom sizing underestimates the
        latch offset.
      - The premise does not hold for the kit on this machine, see E2 below. The mismatch tables are built
-       from 40 matched pairs per device, L and gm/ID as planned, and the latch will be sized from them.
-     - The mismatch cross-check of ``tests/py/test_tables.py`` (one table sigma against a separate
-       fixed-seed run of another construction). The latch is not built yet, pending
-       ``floz:cell:floz_latch``.
+       from 40 matched pairs per device, L and gm/ID as planned, and the latch is sized from them, its
+       cross-coupled pair included (F2 below).
+     - The mismatch cross-check of ``tests/py/test_tables.py``, the ``latch_offset`` row (sigma of 40
+       samples) and the latch sigma of ``floz check``.
    * - R12
      - medium
      - A prediction made from the ss table stays within 25 % of simulation, so the planted fault
@@ -128,8 +129,13 @@ Cases of the second reading
        high.
      - The switch cell must keep g+ and g- inside the rails (a clamp, or a reset to the CM reference
        early in PHI_AZ), and the tran bench must follow a full-scale input of each sign with the
-       opposite 1 mV.
-     - Not built yet, pending ``floz:cell:floz_switches``.
+       opposite 1 mV. We built a gate between g+ and g- that a pulse at the start of PHI_AZ closes, so
+       that the auto-zero starts with no difference. A reset to the preamplifier's VCM left a larger
+       residual, because that node cannot take the charge back quickly. g+ and g- still leave the
+       rails, and the common mode after a full-scale cycle is not back by the end of PHI_AZ at 125 C.
+     - The ``azcomp_cycle`` bench (rows ``az_recovery`` and ``cycle_decisions``, on the schematic), whose
+       misses the pending row ``floz:cell:floz_switches`` lists. The tran bench is not built yet,
+       pending ``azcomp:spec:delay``.
    * - C3
      - medium
      - The block only buffers its phases, so the non-overlap gaps must arrive at its pins, and nothing
@@ -218,3 +224,59 @@ tests or a rule in a pending reason.
      - The width cross-check and accuracy cases of ``tests/py/test_tables.py``. One case, the pfet
        bias diode at L 2 um and W 1.1 um, is 11 mV off and stays in the tests as a listed miss.
 
+Findings of the cell work
+-------------------------
+
+These came from the cell benches while the other cells were sized.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix, or reason for none
+     - covered by
+   * - F1
+     - high
+     - The first latch drove its NAND SR latch from LN and LP directly. In the six-cycle bench it kept
+       its previous decision at 79 mV of input, because the NAND input loads its node by the Miller
+       charge of the NAND's last state.
+     - Two inverters buffer each of LN and LP, and load them equally whatever the SR latch holds.
+     - The ``cycle_decisions`` row and the ``latch_offset`` row, whose mean would show a preference.
+   * - F2
+     - high
+     - The first latch had cross-coupled devices of 1 um, sized for the time constant alone. Forty
+       samples gave an offset sigma of 13.6 mV against the 9.1 mV that the budget allowed then, and
+       gate shifts of one device at a time showed that the cross-coupled nmos gave 9.7 mV of it.
+     - ``floz size`` sizes the cross-coupled nmos for four tenths of the latch's variance, with a
+       sensitivity taken from the same bench.
+     - The ``latch_offset`` row and the latch sigma of ``floz check``.
+   * - F3
+     - medium
+     - A probe of the common-mode loop, opened at the load gates with one voltage injection, gave about
+       90 degrees of phase margin. With both injections the loop has 63 degrees at tt and 27 C, and a
+       step of the CM reference overshot by 9.3 % on the schematic and 12.7 % on the extracted
+       netlist, more than the 10 % that matches the differential loop's 60 degrees.
+     - The CMFB pairs run at gm/ID 8 instead of 13, which lowers the loop's crossing. The overshoot is
+       3.6 % on the schematic and at most 6.7 % on the extracted netlist.
+     - The ``preamp_cm_step`` row, on the extracted netlist at 15 points.
+   * - F4
+     - low
+     - RESET_B was made from RESET through one more inverter and lagged it by 112 ps.
+     - Both leave the NAND through two stages, as the phases do (61 ps).
+     - The ``reset_skew`` row.
+   * - F5
+     - medium
+     - signoff fails every row of a cell that has no layout yet, and the locked pending list takes no new
+       row, so a row of an undrawn cell could neither stand nor be listed as pending.
+     - The cells' rows are stretch rows until the cells are drawn, measured and printed at every point.
+       The ``floz:cell`` pending rows name those that are not met.
+     - The ``floz:cell`` rows of ``signoff/pending``.
+   * - F6
+     - low
+     - The drain junction measured as a difference of AD and PD leaves out the gate-edge sidewall,
+       which the model counts inside PD. It is about 31 % of the pfet's junction at 1.65 V.
+     - The junction table keeps the gate edge in its own column, and the latch's prediction adds both.
+     - The latch time constant of ``floz check``.

@@ -48,7 +48,7 @@ choose noise_share 0.5 1
 choose tail_current 200 uA
 choose input_length 0.5 um
 choose input_gm_over_id 17 1/V
-choose input_vds 0.4 V
+choose input_vds 0.35 V
 
 # Cascodes and loads
 choose nmos_cascode_gm_over_id 14 1/V
@@ -60,7 +60,7 @@ choose load_vsd 0.75 V
 # Common mode and bias
 choose vcm_target 1.85 V
 choose cmfb_tail_current 20 uA
-choose cmfb_gm_over_id 13 1/V
+choose cmfb_gm_over_id 8 1/V
 choose bias_current 10 uA
 choose bias_length 1 um
 choose bias_gm_over_id 9 1/V
@@ -68,3 +68,47 @@ choose bias_gm_over_id 9 1/V
 # Layout and load
 choose finger_width 10 um
 choose latch_load 30 fF
+
+# Latch: it takes this share of the offset limit, seen through alpha and the preamplifier's least
+# gain at strobe over the corners (sf, 125 C on the extracted netlist, signoff sim of preamp_step)
+choose gain_strobe_least 49.6 1
+choose latch_offset_share 0.25 1
+# the input pair's and the cross-coupled nmos pair's parts of the latch's share, in power
+choose latch_pair_fraction 0.5 1
+choose latch_cross_fraction 0.4 1
+# trip-point shift per volt of threshold shift, from gate shifts of one device at a time in
+# benches/latch.sp at tt and 27 C (doc/design.rst, "The latch")
+choose latch_cross_sensitivity 0.59 1
+choose latch_pmos_sensitivity 0.18 1
+choose latch_length 0.5 um
+choose latch_gm_over_id 10 1/V
+choose latch_tau 150 ps
+choose latch_pmos_ratio 2 1
+choose latch_tail_ratio 2 1
+choose latch_reset_width 1 um
+choose sr_width 1 um
+choose latch_wiring 5 fF
+
+# Switches: seven time constants of the switches and Caz within the auto-zero time; the feedback
+# gates cover the limits of the preamplifier's common-mode row
+choose az_time 10 ns
+choose settle_constants 7 1
+choose input_switch_share 0.5 1
+choose switch_pmos_ratio 2 1
+choose vcmi_low 1.3 V
+choose vcmi_high 2.4 V
+
+# Capacitors: square units, within what the layout draws
+choose caz_units 4 1
+choose mim_least_side 2 um
+choose mim_most_side 30 um
+# the preamp_ugf row of signoff/azcomp.toml
+choose preamp_ugf_least 101 MHz
+
+# Phase buffers
+choose edge_time 300 ps
+choose fanout 4 1
+choose buffer_pmos_ratio 2 1
+choose clock_wiring 10 fF
+choose reset_stages 3 1
+choose reset_length 1 um

@@ -18,6 +18,23 @@ namespace eval floz::check {
     # check measured it (doc/design.rst, "The prediction check"). The bands are three times these.
     variable accuracy {vgs 0.004 gm 0.03}
 
+    # the other cells: predicted figure, bench, simulated figure, conversion, as above
+    variable cell_judged {
+        latch_tau_ps      latch        latch_tau_ps    {$x}
+        ron_input_ohm     switches     ron_input_ohm   {$x}
+        ron_feedback_ohm  switches     ron_feedback_ohm {$x}
+        caz_drawn_pf      caps         caz_pf          {$x}
+        edge_ns           clkbuf       edge_ns         {$x}
+        clkbuf_current_ua clkbuf       idd_ua          {$x}
+        alpha             azcomp_cycle alpha_measured  {$x}
+    }
+
+    # latch offset sigma from this many mismatch samples, seeds 1 and up
+    variable samples 40
+
+    # cells that the cell benches include, in order
+    variable cells {floz_preamp floz_latch floz_switches floz_caps floz_clkbuf floz_azcomp}
+
     # ports of floz_preamp and the bench nodes they meet
     variable ports {GP gp GM gm OP op OM om VCM vcm IBIAS ibias VDD vdd VSS 0}
 }
@@ -98,6 +115,73 @@ proc floz::check::deck {body cell} {
     set title [lindex [split $body "\n"] 0]
     set rest [join [lrange [split $body "\n"] 1 end] "\n"]
     return "$title\n[floz::ngspice::header tt 27].param vdd=3.3\n.include $cell\n$rest\n"
+}
+
+# A cell bench with the models, a mismatch seed and every generated cell
+proc floz::check::cell_deck {body seed} {
+    variable cells
+    set title [lindex [split $body "\n"] 0]
+    set rest [join [lrange [split $body "\n"] 1 end] "\n"]
+    set mismatch [expr {$seed > 0}]
+    set header [floz::ngspice::header tt 27 -seed [expr {max($seed, 1)}] -mismatch $mismatch]
+    set includes ""
+    foreach cell $cells {
+        append includes ".include [floz::path build cells $cell.spice]\n"
+    }
+    return "$title\n$header.param vdd=3.3\n$includes$rest\n"
+}
+
+# Cell benches at tt and 27 C, and the latch offset over its mismatch samples
+proc floz::check::simulate_cells {} {
+    variable samples
+    set runs {}
+    set folder [floz::path build run check]
+    foreach {bench expect} {
+        latch {latch_tau_ps}
+        switches {ron_input_ohm ron_feedback_ohm}
+        caps {caz_pf}
+        clkbuf {edge_ns idd_ua}
+        azcomp_cycle {alpha_measured}
+    } {
+        set body [floz::read_file [floz::path benches $bench.sp]]
+        lappend runs [list [cell_deck $body 0] [file join $folder $bench] $expect]
+    }
+    set body [floz::read_file [floz::path benches latch.sp]]
+    for {set seed 1} {$seed <= $samples} {incr seed} {
+        lappend runs [list [cell_deck $body $seed] [file join $folder latch_$seed] latch_offset_mv]
+    }
+    set figures [dict create]
+    set offsets {}
+    set index 0
+    foreach result [floz::ngspice::run_many $runs [floz::gmid::cpu_count]] {
+        if {$index < 5} {
+            set figures [dict merge $figures [dict get $result figures]]
+        } else {
+            lappend offsets [dict get $result figures latch_offset_mv]
+        }
+        incr index
+    }
+    dict set figures latch_sigma_sim [sigma $offsets]
+    return $figures
+}
+
+# Sample standard deviation; fewer than two values cannot give one
+proc floz::check::sigma {values} {
+    set count [llength $values]
+    if {$count < 2} {
+        floz::fail "a sigma needs two values or more, not $count"
+    }
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            floz::fail "a sigma of values that are no numbers ('$value')"
+        }
+    }
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    return [expr {sqrt($sum / ($count - 1))}]
 }
 
 proc floz::check::simulate {cell devices} {
@@ -214,6 +298,31 @@ proc floz::check::run {spec_path} {
     foreach name {caz_pf noise_hot_uv} {
         puts [format "%-12s %12.4g %12s %9s  not simulated here (%s)" $name \
             [dict get $predicted figures $name value] - "" [dict get $predicted figures $name unit]]
+    }
+
+    # the other cells against their benches
+    variable cell_judged
+    set cell_figures [simulate_cells]
+    puts "\nthe other cells at tt, 27 C, schematic"
+    puts [format "%-17s %-13s %12s %12s %9s  %s" figure bench predicted simulated error verdict]
+    set rows $cell_judged
+    lappend rows latch_sigma_mv latch latch_sigma_sim {$x}
+    foreach {name bench figure conversion} $rows {
+        if {![dict exists $predicted figures $name]} {
+            floz::fail "build/azcomp/predicted.tcl: no figure $name"
+        }
+        if {![dict exists $cell_figures $figure]} {
+            floz::fail "bench $bench printed no $figure"
+        }
+        set entry [dict get $predicted figures $name]
+        set x [dict get $cell_figures $figure]
+        set value [expr $conversion]
+        lassign [compare $name [dict get $entry value] $value] error pass
+        if {!$pass} {
+            lappend misses $name
+        }
+        puts [format "%-17s %-13s %12.4g %12.4g %8.1f%%  %s (%s)" $name $bench [dict get $entry value] $value \
+            [expr {100 * $error}] [expr {$pass ? "ok" : "OFF"}] [dict get $entry unit]]
     }
 
     # bands from the accuracy that the tt tables reach; the tables must still reach it here

@@ -25,7 +25,7 @@ namespace eval floz::gmid {
     variable width_vds_grid {0.05 0.4 0.8 1.65 3.3}
     variable width_vsb_grid {0 0.5 1 1.5}
 
-    variable noise_vds_grid {0.4 0.8 1.65}
+    variable noise_vds_grid {0.3 0.4 0.8 1.65}
     variable noise_vsb_grid {0 0.5 1 1.5}
     # The nfet's channel noise (BSIM4, tnoimod 1) turns negative and then NaN in deep triode, first
     # at VGS 2.7 V for L 0.5 um, VDS 0.4 V and ff, so the noise sweep stops at VGS 2.5 V
@@ -39,6 +39,33 @@ namespace eval floz::gmid {
     variable mismatch_pairs 40
     variable mismatch_groups {{0.5 0.6 0.8 1} {1.5 2 4}}
     variable mismatch_columns {l gm_over_id id vgs_table vgs_mean sigma_mv pairs}
+
+    variable switch_width 5
+    variable switch_length 0.5
+    variable switch_vds 0.05
+    variable switch_step 0.1
+    variable switch_steps 33
+    variable switch_columns {id conductance gds}
+
+    # A switch lookup raises a stored conductance below this floor (S/um) to the floor before it
+    # takes the logarithm, because a zero or negative id from the op has none. The smallest value
+    # in the tables built so far is about 1e-25 S/um (pfet at ss, VSB 3.3 V and VGS 0).
+    variable switch_floor 1e-30
+
+    # One drain of each finger width at each reverse bias, with AD and PD as floz::netlist writes them
+    # for one finger. The diffusion length must equal floz::netlist::diffusion.
+    variable junction_length 0.5
+    variable junction_fingers {1 2 5 10}
+    variable junction_diffusion 0.29
+    variable junction_step 0.3
+    variable junction_steps 11
+    variable junction_frequency 1e7
+    variable junction_columns {junction gate_edge}
+
+    # The AC difference must agree with the difference of the op's capbd within this share, and the
+    # drain current's real part must stay below this share of its imaginary part
+    variable junction_agreement 0.005
+    variable junction_loss 0.01
 
     variable boltzmann 1.380649e-23
 
@@ -83,7 +110,9 @@ proc floz::gmid::table_file {device corner kind} {
         width { set name ${device}_${corner}_width.tsv }
         noise { set name ${device}_${corner}_noise.tsv }
         mismatch { set name ${device}_mismatch.tsv }
-        default { floz::fail "unknown table kind '$kind' (sweep, width, noise or mismatch)" }
+        switch { set name ${device}_${corner}_switch.tsv }
+        junction { set name ${device}_${corner}_junction.tsv }
+        default { floz::fail "unknown table kind '$kind' (sweep, width, noise, mismatch, switch or junction)" }
     }
     return [floz::path build tables $name]
 }
@@ -106,6 +135,18 @@ proc floz::gmid::vgs_grid {} {
     variable vgs_step
     variable vgs_steps
     return [steps 0 $vgs_step $vgs_steps]
+}
+
+proc floz::gmid::switch_grid {} {
+    variable switch_step
+    variable switch_steps
+    return [steps 0 $switch_step $switch_steps]
+}
+
+proc floz::gmid::junction_grid {} {
+    variable junction_step
+    variable junction_steps
+    return [steps 0 $junction_step $junction_steps]
 }
 
 proc floz::gmid::noise_vgs_grid {} {
@@ -207,6 +248,39 @@ proc floz::gmid::noise_lines {} {
         "# sweep frequency $noise_frequency"]
 }
 
+proc floz::gmid::switch_lines {} {
+    variable version
+    variable temp
+    variable switch_width
+    variable switch_length
+    variable switch_vds
+    return [list \
+        "# sweep version $version" \
+        "# sweep temp $temp" \
+        "# sweep width $switch_width" \
+        "# sweep l $switch_length" \
+        "# sweep vds $switch_vds" \
+        "# sweep vsb [switch_grid]" \
+        "# sweep vgs [switch_grid]"]
+}
+
+proc floz::gmid::junction_lines {} {
+    variable version
+    variable temp
+    variable junction_length
+    variable junction_diffusion
+    variable junction_frequency
+    variable junction_fingers
+    return [list \
+        "# sweep version $version" \
+        "# sweep temp $temp" \
+        "# sweep l $junction_length" \
+        "# sweep diffusion $junction_diffusion" \
+        "# sweep frequency $junction_frequency" \
+        "# sweep finger $junction_fingers" \
+        "# sweep reverse [junction_grid]"]
+}
+
 proc floz::gmid::mismatch_lines {device} {
     variable version
     variable temp
@@ -245,6 +319,8 @@ proc floz::gmid::expected_header {device corner kind sums} {
         width { lappend lines {*}[width_lines] }
         noise { lappend lines {*}[noise_lines] }
         mismatch { lappend lines {*}[mismatch_lines $device] }
+        switch { lappend lines {*}[switch_lines] }
+        junction { lappend lines {*}[junction_lines] }
     }
     return $lines
 }
@@ -264,7 +340,7 @@ proc floz::gmid::rebuild_reason {path expected kind} {
     if {![file exists $path]} {
         return "missing"
     }
-    if {$kind in {sweep width}} {
+    if {$kind in {sweep width switch junction}} {
         set failed [catch {summary $path $kind} table]
     } else {
         set failed [catch {parsed $path $kind} table]
@@ -347,6 +423,8 @@ proc floz::gmid::key_names {kind} {
     switch -- $kind {
         sweep { return {l vds vsb vgs} }
         width { return {l vds vsb w vgs} }
+        switch { return {vsb vgs} }
+        junction { return {finger reverse} }
     }
     floz::fail "table kind '$kind' has no grid"
 }
@@ -355,12 +433,16 @@ proc floz::gmid::column_names {kind} {
     variable columns
     variable noise_columns
     variable mismatch_columns
+    variable switch_columns
+    variable junction_columns
     switch -- $kind {
         sweep - width { return [list {*}[key_names $kind] {*}$columns] }
         noise { return $noise_columns }
         mismatch { return $mismatch_columns }
+        switch { return [list {*}[key_names $kind] {*}$switch_columns] }
+        junction { return [list {*}[key_names $kind] {*}$junction_columns] }
     }
-    floz::fail "unknown table kind '$kind' (sweep, width, noise or mismatch)"
+    floz::fail "unknown table kind '$kind' (sweep, width, noise, mismatch, switch or junction)"
 }
 
 proc floz::gmid::header_list {header key path} {
@@ -441,8 +523,9 @@ proc floz::gmid::same {a b} {
     return [expr {abs($a - $b) <= 1e-9 * max(1.0, abs($a), abs($b))}]
 }
 
-# A grid table (sweep or width) as its lines and grid. Its rows are checked a block at a time
-# when a lookup first needs them, where a block is the VGS sweep at one point of the other keys.
+# A grid table (sweep, width, switch or junction) as its lines and grid. Its rows are checked a block at
+# a time when a lookup first needs them, where a block is the sweep of the last key (VGS, or the
+# reverse bias of a junction table) at one point of the other keys.
 proc floz::gmid::read_grid {path kind} {
     variable loads
     set names [column_names $kind]
@@ -488,7 +571,10 @@ proc floz::gmid::read_grid {path kind} {
         set strides [linsert $strides 0 $stride]
         set stride [expr {$stride * $count}]
     }
-    set reference [lindex [header_list $header width $path] 0]
+    set reference ""
+    if {$kind ne "junction"} {
+        set reference [lindex [header_list $header width $path] 0]
+    }
     return [dict create path $path kind $kind names $names keys $keys header $header grid $grid \
         counts $counts strides $strides first $first lines $lines block_rows [lindex $counts end] \
         width $reference load [incr loads]]
@@ -503,20 +589,20 @@ proc floz::gmid::parse_block {table block} {
     set size [dict get $table block_rows]
     set start [expr {[dict get $table first] + $block * $size}]
 
-    # keys of the block, as the table writes them, then VGS row by row
+    # keys of the block, as the table writes them, then the last key row by row
     set fixed {}
     foreach key [lrange $keys 0 end-1] stride [lrange [dict get $table strides] 0 end-1] \
             count [lrange [dict get $table counts] 0 end-1] {
         lappend fixed [lindex [dict get $table grid $key] [expr {($block * $size / $stride) % $count}]]
     }
-    set vgs_grid [dict get $table grid vgs]
+    set inner_grid [dict get $table grid [lindex $keys end]]
     set prefix [join $fixed \t]\t
 
     # One sum over the row checks every cell and leaves them parsed. It also takes inf, nan,
     # hexadecimal and spaces, which the character check refuses.
     set rows {}
     set number $start
-    foreach line [lrange [dict get $table lines] $start [expr {$start + $size - 1}]] vgs $vgs_grid {
+    foreach line [lrange [dict get $table lines] $start [expr {$start + $size - 1}]] inner $inner_grid {
         incr number
         set cells [split $line \t]
         if {[llength $cells] != $cell_count} {
@@ -531,8 +617,8 @@ proc floz::gmid::parse_block {table block} {
             }
             floz::fail "$path: line $number: the numbers are out of range"
         }
-        if {[join [lrange $cells 0 $last_key] \t] ne "$prefix$vgs"} {
-            foreach key $keys value [lrange $cells 0 $last_key] expected [list {*}$fixed $vgs] {
+        if {[join [lrange $cells 0 $last_key] \t] ne "$prefix$inner"} {
+            foreach key $keys value [lrange $cells 0 $last_key] expected [list {*}$fixed $inner] {
                 if {![same $value $expected]} {
                     floz::fail "$path: line $number has $key $value where the sweep puts $expected"
                 }
@@ -569,7 +655,7 @@ proc floz::gmid::parsed {path kind} {
         array unset blocks [dict get $tables($path) load],*
     }
     switch -- $kind {
-        sweep - width { set table [read_grid $path $kind] }
+        sweep - width - switch - junction { set table [read_grid $path $kind] }
         default { set table [read_table $path $kind] }
     }
     dict set table stamp $stamp
@@ -1046,6 +1132,56 @@ proc floz::gmid::diode_point {device corner l target} {
     return [point $device $corner $l $vgs 0 $vgs]
 }
 
+# Channel conductance id/vds in S/um at the switch table's VDS, interpolated in its logarithm
+proc floz::gmid::switch_conductance {device corner vgs vsb} {
+    variable switch_floor
+    set table [load $device $corner switch]
+    set path [dict get $table path]
+    set what "$path at VGS $vgs, VSB $vsb"
+    set position [expr {[lsearch [dict get $table names] conductance] - [llength [dict get $table keys]]}]
+    set stride [lindex [dict get $table strides] 0]
+    set body_nodes [nodes [dict get $table grid vsb] $vsb vsb $what]
+    set gate_nodes [nodes [dict get $table grid vgs] $vgs vgs $what]
+    set logarithm 0.0
+    foreach body_node $body_nodes {
+        lassign $body_node body_index body_weight
+        foreach gate_node $gate_nodes {
+            lassign $gate_node gate_index gate_weight
+            set value [lindex [row_values $table [expr {$body_index * $stride + $gate_index}]] $position]
+            set logarithm [expr {$logarithm + $body_weight * $gate_weight * log(max($value, $switch_floor))}]
+        }
+    }
+    return [expr {exp($logarithm)}]
+}
+
+# Drain junction of one drain in F per um of finger width, linear in finger width and reverse bias.
+# COLUMN gate_edge gives the gate-edge sidewall instead, which the junction column leaves out.
+proc floz::gmid::junction {device corner finger reverse {column junction}} {
+    variable junction_columns
+    set table [load $device $corner junction]
+    set path [dict get $table path]
+    set position [lsearch -exact $junction_columns $column]
+    if {$position < 0} {
+        floz::fail "$path: no junction column '$column' ([join $junction_columns { or }])"
+    }
+    set what "$path at finger $finger um, reverse $reverse V"
+    set stride [lindex [dict get $table strides] 0]
+    set sum 0.0
+    foreach finger_node [nodes [dict get $table grid finger] $finger finger $what] {
+        lassign $finger_node finger_index finger_weight
+        foreach bias_node [nodes [dict get $table grid reverse] $reverse reverse $what] {
+            lassign $bias_node bias_index bias_weight
+            set row [expr {$finger_index * $stride + $bias_index}]
+            set value [lindex [row_values $table $row] $position]
+            if {$value <= 0} {
+                floz::fail "$path: line [expr {[dict get $table first] + $row + 1}]: $column $value is not positive"
+            }
+            set sum [expr {$sum + $finger_weight * $bias_weight * $value}]
+        }
+    }
+    return $sum
+}
+
 # Decks
 
 proc floz::gmid::sign {device} {
@@ -1411,6 +1547,185 @@ proc floz::gmid::noise_expect {} {
     return $names
 }
 
+# One device a VSB on a shared gate and drain, with VGS swept from 0 to 3.3 V
+proc floz::gmid::switch_deck {device corner} {
+    variable temp
+    variable switch_width
+    variable switch_length
+    variable switch_vds
+    variable switch_step
+    variable switch_steps
+    set sign [sign $device]
+    set model [model $device]
+    set lines [list "floz table $device $corner switch"]
+    lappend lines [string trimright [floz::ngspice::header $corner $temp] \n] "vg g 0 0" \
+        "vd d 0 [expr {$sign * $switch_vds}]"
+    set saves {}
+    foreach vsb [switch_grid] index [indices [switch_grid]] {
+        lappend lines "vb$index b$index 0 [expr {-$sign * $vsb}]" \
+            "x$index d g 0 b$index $model w=$switch_width l=$switch_length nf=1"
+        lappend saves "save [join [switch_vectors $device $index] { }]"
+    }
+    lappend lines ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" {*}$saves \
+        [format "dc vg 0 %.6g %.6g" [expr {$sign * $switch_step * $switch_steps}] [expr {$sign * $switch_step}]] \
+        "wrdata switch.dat all" \
+        "let switch_points = length([lindex [switch_vectors $device 0] 0])" "print switch_points" ".endc" ".end"
+    return "[join $lines \n]\n"
+}
+
+proc floz::gmid::switch_vectors {device index} {
+    set inner "@m.x$index.m[model $device]"
+    return [list "$inner\[id\]" "$inner\[gds\]"]
+}
+
+# ngspice reports id as positive for both device types when they conduct from drain to source in
+# their own sense, so the pfet's id is stored as reported. A zero or negative id is kept as it is
+# and left to the lookup's floor.
+proc floz::gmid::switch_text {device corner folder header} {
+    variable switch_width
+    variable switch_vds
+    set sign [sign $device]
+    set grid [switch_grid]
+    set path [file join $folder switch.dat]
+    set rows [floz::ngspice::read_wrdata $path names]
+    if {[llength $rows] != [llength $grid]} {
+        floz::fail "$path: [llength $rows] rows, expected [llength $grid]"
+    }
+    foreach row $rows vgs $grid {
+        if {abs($sign * [lindex $row 0] - $vgs) > 1e-6} {
+            floz::fail "$path: sweep value [lindex $row 0] where VGS $vgs was expected"
+        }
+    }
+
+    set lines $header
+    lappend lines "# per micron of width at VDS $switch_vds V: id in A, conductance = id / vds and gds in S"
+    lappend lines "# pfet rows hold magnitudes (VSG, VBS, VSD)"
+    lappend lines [join [column_names switch] \t]
+    foreach vsb $grid index [indices $grid] {
+        set positions {}
+        foreach vector [switch_vectors $device $index] {
+            set position [lsearch -exact $names $vector]
+            if {$position < 0} {
+                floz::fail "$path: vector $vector missing"
+            }
+            lappend positions $position
+        }
+        lassign $positions id_position gds_position
+        foreach row $rows vgs $grid {
+            set id [expr {[lindex $row $id_position] / double($switch_width)}]
+            set gds [expr {[lindex $row $gds_position] / double($switch_width)}]
+            lappend lines "$vsb\t$vgs\t[format_row [list $id [expr {$id / $switch_vds}] $gds]]"
+        }
+    }
+    return "[join $lines \n]\n"
+}
+
+# Two devices a finger width and reverse bias, one with the drain's AD and PD and one bare, each on
+# its own drain source. Source, gate and body sit at 0 V, so the channel is off and the source
+# junction, with AS = PS = 0 in both, carries no drain current.
+# The bare device gets PD = w rather than 0. The cards use permod 1, where the sidewall length is PD
+# less the gate edge, so PD = 0 gives a negative sidewall that BSIM4 adds in whenever the junction
+# voltage comes out exactly zero or forward. That made the nfet's 1 um row at 0 V read 23 % high here.
+proc floz::gmid::junction_deck {device corner} {
+    variable temp
+    variable junction_length
+    variable junction_fingers
+    variable junction_diffusion
+    variable junction_frequency
+    set sign [sign $device]
+    set model [model $device]
+    set lines [list "floz table $device $corner junction"]
+    lappend lines [string trimright [floz::ngspice::header $corner $temp] \n] "vg g 0 0"
+    set suffixes {}
+    foreach finger $junction_fingers fi [indices $junction_fingers] {
+        set area [format %.6g [expr {$finger * $junction_diffusion}]]
+        set perimeter [format %.6g [expr {2 * ($finger + $junction_diffusion)}]]
+        foreach reverse [junction_grid] ri [indices [junction_grid]] {
+            foreach form {with bare} geometry [list "ad=$area pd=$perimeter" "ad=0 pd=$finger"] {
+                set suffix ${form}_${fi}_$ri
+                lappend suffixes $suffix
+                lappend lines "vd$suffix d$suffix 0 dc [expr {$sign * $reverse}] ac 1" \
+                    "x$suffix d$suffix g 0 0 $model w=$finger l=$junction_length nf=1 $geometry as=0 ps=0"
+            }
+        }
+    }
+    lappend lines ".control" "set num_threads=1" "op"
+    foreach suffix $suffixes {
+        lappend lines "let capbd_$suffix = @m.x$suffix.m$model\[capbd\]" "print capbd_$suffix"
+    }
+    lappend lines "ac lin 1 $junction_frequency $junction_frequency"
+    foreach suffix $suffixes {
+        lappend lines "let cap_$suffix = -imag(i(vd$suffix)) / (2 * pi * $junction_frequency)" \
+            "let loss_$suffix = abs(real(i(vd$suffix))) / abs(imag(i(vd$suffix)))" \
+            "print cap_$suffix" "print loss_$suffix"
+    }
+    lappend lines ".endc" ".end"
+    return "[join $lines \n]\n"
+}
+
+proc floz::gmid::junction_expect {} {
+    variable junction_fingers
+    set names {}
+    foreach fi [indices $junction_fingers] {
+        foreach ri [indices [junction_grid]] {
+            foreach form {with bare} {
+                lappend names capbd_${form}_${fi}_$ri cap_${form}_${fi}_$ri loss_${form}_${fi}_$ri
+            }
+        }
+    }
+    return $names
+}
+
+# The junction column is the AC difference. The op's capbd difference must agree with it, which
+# shows that the AC current saw nothing but the junction. The bare device's capbd is not zero, because
+# the cards give every drain a gate-edge sidewall whatever AD and PD say, and the sweep tables' cdd
+# holds none of it either.
+proc floz::gmid::junction_text {figures header} {
+    variable junction_fingers
+    variable junction_diffusion
+    variable junction_frequency
+    variable junction_agreement
+    variable junction_loss
+    foreach name [junction_expect] {
+        if {![dict exists $figures $name]} {
+            floz::fail "junction table: figure $name missing"
+        }
+    }
+
+    set lines $header
+    lappend lines "# per um of finger width in F, for one drain of AD = w * $junction_diffusion um2 and PD = 2 (w + $junction_diffusion) um"
+    lappend lines "# junction is the drain capacitance at $junction_frequency Hz with AD and PD less that with AD = 0 and PD = w"
+    lappend lines "# gate_edge is capbd of the latter, the gate-edge sidewall that every drain has and junction leaves out"
+    lappend lines "# AS = PS = 0, source, gate and body at 0 V, and reverse is VDB for the nfet and VBD for the pfet"
+    lappend lines [join [column_names junction] \t]
+    foreach finger $junction_fingers fi [indices $junction_fingers] {
+        foreach reverse [junction_grid] ri [indices [junction_grid]] {
+            set where "finger $finger um, reverse $reverse V"
+            foreach form {with bare} {
+                set loss [dict get $figures loss_${form}_${fi}_$ri]
+                if {!($loss <= $junction_loss)} {
+                    floz::fail "junction table: at $where the drain current of the $form device is not\
+                        capacitive (real over imaginary part $loss)"
+                }
+            }
+            set ac [expr {[dict get $figures cap_with_${fi}_$ri] - [dict get $figures cap_bare_${fi}_$ri]}]
+            set op [expr {[dict get $figures capbd_with_${fi}_$ri] - [dict get $figures capbd_bare_${fi}_$ri]}]
+            set edge [dict get $figures capbd_bare_${fi}_$ri]
+            if {!($ac > 0) || !($edge > 0)} {
+                floz::fail [format "junction table: at %s the junction (%.4g F) or the gate edge (%.4g F) is not positive" \
+                    $where $ac $edge]
+            }
+            if {!(abs($ac - $op) <= $junction_agreement * $ac)} {
+                floz::fail [format "junction table: at %s the AC difference %.4g F and the capbd difference %.4g F\
+                    disagree" $where $ac $op]
+            }
+            set values [list [expr {$ac / $finger}] [expr {$edge / $finger}]]
+            lappend lines "$finger\t$reverse\t[format_row $values]"
+        }
+    }
+    return "[join $lines \n]\n"
+}
+
 # Forced currents of the mismatch pairs: the tt table's diode point at each gm/ID, or nothing
 proc floz::gmid::mismatch_plan {device} {
     variable lengths
@@ -1631,7 +1946,7 @@ proc floz::gmid::build_all {} {
     set plans [dict create]
     foreach device $devices {
         foreach corner $corners {
-            foreach kind {sweep width noise} {
+            foreach kind {sweep width noise switch junction} {
                 dict set plans [table_file $device $corner $kind] [list $device $corner $kind]
             }
         }
@@ -1648,7 +1963,7 @@ proc floz::gmid::build_all {} {
         }
     }
 
-    # sweep, width and noise decks, the width table in one deck a length
+    # sweep, width, noise, switch and junction decks, the width table in one deck a length
     set runs {}
     set paths {}
     foreach path $stale {
@@ -1667,6 +1982,15 @@ proc floz::gmid::build_all {} {
             }
             noise {
                 lappend runs [list [noise_deck $device $corner] [run_folder $device $corner noise] [noise_expect]]
+                lappend paths $path
+            }
+            switch {
+                lappend runs [list [switch_deck $device $corner] [run_folder $device $corner switch] switch_points]
+                lappend paths $path
+            }
+            junction {
+                lappend runs [list [junction_deck $device $corner] [run_folder $device $corner junction] \
+                    [junction_expect]]
                 lappend paths $path
             }
         }
@@ -1688,6 +2012,10 @@ proc floz::gmid::build_all {} {
             }
             width { lappend writes [list floz::gmid::width_text $device $corner $expected] $path }
             noise { store $path [noise_text $figure $expected] }
+            switch {
+                store $path [switch_text $device $corner [run_folder $device $corner switch] $expected]
+            }
+            junction { store $path [junction_text $figure $expected] }
         }
     }
     write_tables $writes $parallel

@@ -12,6 +12,7 @@ namespace eval floz::spec {
         m2  {area 0}         um2 {area -12}
         C   {temperature 0}
         1/V {gm_over_id 0}
+        Ohm {resistance 0}   kOhm {resistance 3}
         1   {ratio 0}
         dB  {decibel 0}
         deg {angle 0}

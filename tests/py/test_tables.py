@@ -442,3 +442,90 @@ def test_operating_point_accuracy(operating_points, name):
           f"ss VGS {ss['vgs_error_mv']:+.1f} mV")
     assert 0.5 < 1 + tt["id_error"] < 2
     assert abs(tt["vgs_error_mv"]) < 10
+
+
+@pytest.mark.parametrize("device,vgs,vsb", [("nfet", 3.3, 0), ("nfet", 1.65, 1.65), ("pfet", 1.65, 1.65)])
+def test_switch_conductance_against_direct_op(device, vgs, vsb):
+    """The switch table's id/vds against i(vd) / vds of a 5 um device at VDS 0.05 V, with the body at
+    its rail (0 for the nfet, 3.3 V for the pfet) and the source at the signal, as a transmission gate sees it."""
+    name = f"{device}_g5v0d10v5"
+    if not os.path.exists(os.path.join(TABLES, f"{name}_tt_switch.tsv")):
+        subprocess.run([os.path.join(ROOT, "floz"), "tables"], cwd=ROOT, check=True)
+    header, names, rows = read_table(f"{name}_tt_switch.tsv")
+    width = sweep_value(header, "width")[0]
+    vds = sweep_value(header, "vds")[0]
+    assert (width, vds) == (5, 0.05)
+
+    sign = 1 if device == "nfet" else -1
+    body = 0.0 if device == "nfet" else 3.3
+    source = body + sign * vsb
+    deck = "\n".join([
+        "switch on-conductance", spice.header().rstrip("\n"),
+        f"vb b 0 {body}", f"vs s 0 {source:.6f}", f"vd d 0 {source + sign * vds:.6f}", f"vg g 0 {source + sign * vgs:.6f}",
+        f"x1 d g s b sky130_fd_pr__{name} w={width} l=0.5 nf=1",
+        ".control", "set num_threads=1", "op",
+        f"let conductance_direct = abs(i(vd)) / {vds} / {width}", "print conductance_direct", ".endc", ".end", ""])
+    direct = spice.run(deck)["conductance_direct"]
+    table = lookup("switch_conductance", name, "tt", vgs, vsb)
+    print(f"{device} VGS {vgs} VSB {vsb}: table {table:.5e} S/um, direct {direct:.5e} S/um, "
+          f"ratio {table / direct:.4f}")
+    assert table == pytest.approx(direct, rel=0.02)
+
+
+def card_junction(device):
+    """cjs, cjsws and cjswgs of a device's first model card, as numbers at tt, where the corner factor is 1."""
+    path = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "combined", "continuous", "models_fet.spice")
+    with open(path) as handle:
+        text = handle.read()
+    start = text.index(f".subckt  sky130_fd_pr__{device} ")
+    block = text[start:text.index(f".ends sky130_fd_pr__{device}", start)]
+    values = {}
+    for key in ("cjs", "cjsws", "cjswgs"):
+        match = re.search(rf"\b{key}\s*=\s*\{{?\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)", block)
+        values[key] = float(match.group(1))
+    return values
+
+
+@pytest.mark.parametrize("device,finger,reverse", [("nfet", 5, 1.65), ("pfet", 5, 1.65), ("nfet", 1, 0)])
+def test_junction_against_direct_ac(device, finger, reverse):
+    """The junction table against Im(i_drain) / (2 pi f) at 1 MHz of a device with the drain's AD and PD,
+    less that of the same device without them, with body, source and gate at the rail (0 for the nfet,
+    3.3 V for the pfet). Without them is AD = 0 and PD = w, as the table has it. The AD = PD = 0 form is
+    printed beside it, because permod 1 turns PD = 0 into a negative sidewall at exactly zero bias."""
+    name = f"{device}_g5v0d10v5"
+    if not os.path.exists(os.path.join(TABLES, f"{name}_tt_junction.tsv")):
+        subprocess.run([os.path.join(ROOT, "floz"), "tables"], cwd=ROOT, check=True)
+    header, names, rows = read_table(f"{name}_tt_junction.tsv")
+    diffusion = sweep_value(header, "diffusion")[0]
+    assert diffusion == 0.29
+
+    sign = 1 if device == "nfet" else -1
+    rail = 0.0 if device == "nfet" else 3.3
+    area = finger * diffusion
+    perimeter = 2 * (finger + diffusion)
+    frequency = 1e6
+    forms = {"with": f"ad={area:.6g} pd={perimeter:.6g}", "bare": f"ad=0 pd={finger}", "zero": "ad=0 pd=0"}
+    lines = ["drain junction", spice.header().rstrip("\n"), f"vb b 0 {rail}"]
+    for form, geometry in forms.items():
+        lines += [f"v{form} d{form} 0 dc {rail + sign * reverse:.6f} ac 1",
+                  f"x{form} d{form} b b b sky130_fd_pr__{name} w={finger} l=0.5 nf=1 {geometry} as=0 ps=0"]
+    lines += [".control", "set num_threads=1", f"ac lin 1 {frequency} {frequency}"]
+    for form in forms:
+        lines += [f"let c_{form} = -imag(i(v{form})) / (2 * pi * {frequency})", f"print c_{form}"]
+    lines += [".endc", ".end", ""]
+    figures = spice.run("\n".join(lines))
+    direct = (figures["c_with"] - figures["c_bare"]) / finger
+    literal = (figures["c_with"] - figures["c_zero"]) / finger
+    table = lookup("junction", name, "tt", finger, reverse)
+    edge = lookup("junction", name, "tt", finger, reverse, "gate_edge")
+    print(f"{device} {finger} um at {reverse} V: table {table:.4e} F/um, direct {direct:.4e} F/um, "
+          f"ratio {table / direct:.4f}; with AD = PD = 0 as the bare device {literal:.4e} F/um; "
+          f"gate edge {edge:.4e} F/um")
+    if device == "nfet":
+        card = card_junction(name)
+        zero = card["cjs"] * area * 1e-12 + card["cjsws"] * (perimeter - finger) * 1e-6
+        print(f"nfet {finger} um at 0 V: card cjs {card['cjs']:.4g} F/m2 and cjsws {card['cjsws']:.4g} F/m give "
+              f"{zero / finger:.4e} F/um, the table {lookup('junction', name, 'tt', finger, 0):.4e} F/um; "
+              f"card cjswgs {card['cjswgs'] * 1e-6:.4e} F/um, the table's gate edge "
+              f"{lookup('junction', name, 'tt', finger, 0, 'gate_edge'):.4e} F/um")
+    assert table == pytest.approx(direct, rel=0.03)

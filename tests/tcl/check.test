@@ -74,4 +74,25 @@ test worst-none {no device to judge with fails} -body {
     failure {floz::check::worst {} 1}
 } -result {FLOZ {no device to judge the table accuracy with}}
 
+# Sample sigma of the latch offsets
+test sigma-known {sample sigma of a known set} -body {
+    format %.6f [floz::check::sigma {1 2 3 4 5}]
+} -result 1.581139
+
+test sigma-scaled {twice the spread gives twice the sigma, whatever the mean} -body {
+    expr {abs([floz::check::sigma {12 14 16 18 20}] - 2 * [floz::check::sigma {1 2 3 4 5}]) < 1e-12}
+} -result 1
+
+test sigma-one {one value cannot give a sigma} -body {
+    failure {floz::check::sigma {3.2}}
+} -result {FLOZ {a sigma needs two values or more, not 1}}
+
+test sigma-none {no value cannot give a sigma} -body {
+    failure {floz::check::sigma {}}
+} -result {FLOZ {a sigma needs two values or more, not 0}}
+
+test sigma-garbled {a value that is no number fails} -body {
+    failure {floz::check::sigma {1 2 x}}
+} -result {FLOZ {a sigma of values that are no numbers ('x')}}
+
 cleanupTests

@@ -6,20 +6,22 @@ devices (`sky130_fd_pr__nfet_g5v0d10v5`, `sky130_fd_pr__pfet_g5v0d10v5` and
 preamplifier, which drives a StrongARM latch and an SR latch. The block decides at 40 MHz from a 3.3 V
 supply and is meant to be dropped into several mixed-signal chips.
 
-The first cell, the preamplifier `floz_preamp`, is sized by the engine `floz` from the specification
-in `specs/azcomp.tcl`, drawn and signed off. The other cells and the testbenches of the comparator
-follow. Everything not built or not met yet is listed in `signoff/pending`, which every test run
-prints.
+The engine `floz` sizes every cell of the comparator from the specification in `specs/azcomp.tcl`:
+the preamplifier `floz_preamp`, the latch `floz_latch`, the switches `floz_switches`, the auto-zero
+capacitors `floz_caps`, the phase buffers `floz_clkbuf` and the top `floz_azcomp`. The preamplifier is
+drawn and signed off on its extracted netlist. The other cells have a testbench each and are measured
+on their schematics until their layouts follow. Everything not built or not met yet is listed in
+`signoff/pending`, which every test run prints.
 
 ## Commands
 
 | command | what it does |
 |---|---|
 | `make` | builds the layout of every drawn cell from its Magic Tcl generator and runs the whole sign-off |
-| `./floz tables` | builds the gm/ID, width, noise and mismatch tables of both devices in `build/tables/`, or reuses them while the model files and the sweep are unchanged |
-| `./floz size specs/azcomp.tcl` | sizes the preamplifier from the spec file and writes `build/cells/floz_preamp.spice` and `build/azcomp/predicted.tcl` |
+| `./floz tables` | builds the gm/ID, width, noise, switch, junction and mismatch tables of both devices in `build/tables/`, or reuses them while the model files and the sweep are unchanged |
+| `./floz size specs/azcomp.tcl` | sizes every cell from the spec file and writes `build/cells/*.spice` and `build/azcomp/predicted.tcl` |
 | `make cells` | sizes and copies the generated netlists to `cells/`, where they are committed |
-| `./floz check specs/azcomp.tcl` | sizes again, simulates the generated preamplifier at tt and 27 C and prints each predicted figure and each device's VGS and gm against ngspice; exits 1 with "prediction off" on a miss |
+| `./floz check specs/azcomp.tcl` | sizes again, simulates the generated cells at tt and 27 C and prints each predicted figure and each preamplifier device's VGS and gm against ngspice; exits 1 with "prediction off" on a miss |
 | `make test` | runs the unit tests, builds the layouts from source, runs the whole sign-off, prints the pending list and the run time, and ends with `N passed, N failed` |
 
 `make test` is the test command, and `.ci/run` calls it after installing what it uses.
