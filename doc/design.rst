@@ -94,7 +94,7 @@ from ``signoff sim signoff/azcomp.toml preamp_step`` on the tree of this sizing)
        feedback gates
      - switch_ron_input and switch_ron_feedback, at most 714 Ohm
    * - alpha at least 0.7, noise share 250 uV at 125 C, loop UGF at least 101 MHz
-     - Caz from 0.512 pF (the noise share, with alpha needing 0.43 pF) to 2.534 pF (the unity-gain
+     - Caz from 0.513 pF (the noise share, with alpha needing 0.44 pF) to 2.532 pF (the unity-gain
        frequency), at any capacitor corner, as floz size computes them
      - caz, 0.52 to 2.53 pF
    * - non-overlap, 0.5 ns at the switch gates
@@ -126,7 +126,8 @@ The sizes come from the sizing engine, ``floz size specs/azcomp.tcl``, which wri
 ``build/cells/floz_preamp.spice``. ``make cells`` copies it to ``cells/``, where it is committed. The
 first cell of commit 9aaec2f was sized by hand, and the engine's choices in the spec file (the gm/ID of
 each device group, the common mode and the currents) were taken from that cell, so the two differ by a
-few percent in width.
+few percent in width. The CMFB pairs are the exception. They now run at gm/ID 8 and are a third as wide
+(see "Common-mode loop").
 
 Ports
 ~~~~~
@@ -158,7 +159,7 @@ Devices
 
 Every device is a thick-oxide ``nfet_g5v0d10v5`` or ``pfet_g5v0d10v5``. NMOS bodies are on VSS and
 PMOS bodies on VDD. W is the total width of a device, in um. The currents are the simulated ones at tt
-and 27 C from the run of ``floz check`` on commit 25f796b.
+and 27 C from ``floz check`` on commit 8a0fd83.
 
 .. list-table::
    :header-rows: 1
@@ -170,12 +171,12 @@ and 27 C from the run of ``floz check`` on commit 25f796b.
      - current (uA)
    * - XM1, XM2
      - input pair
-     - 4 x 22.7 / 0.5
+     - 4 x 23 / 0.5
      - 4 separate fingers each, common centroid
      - 104
    * - XMD1
      - dummy fingers at the row ends, all terminals on VSS
-     - 4 x 22.7 / 0.5
+     - 4 x 23 / 0.5
      - 4
      - 0
    * - XM3, XM4
@@ -200,19 +201,19 @@ and 27 C from the run of ``floz check`` on commit 25f796b.
      - 208
    * - XMC1 to XMC4
      - CMFB difference pairs
-     - 8.4 / 1
+     - 2.8 / 1
      - 1
-     - 8.5 (sense side), 11.2 (reference side)
+     - 8.4 (sense side), 11.2 (reference side)
    * - XMCT1, XMCT2
      - CMFB tails
      - 8.6 / 1
      - 2
-     - 19.7
+     - 19.6
    * - XMC5
      - CMFB diode, mirrored into the loads
      - 7.9 / 1
      - 1
-     - 22.4
+     - 22.3
    * - XMB0
      - IBIAS diode
      - 4.3 / 1
@@ -222,22 +223,22 @@ and 27 C from the run of ``floz check`` on commit 25f796b.
      - bias mirrors
      - 4.3 / 1 and 9.2 / 1
      - 1
-     - 10
+     - 10.1 to 10.5
    * - XMRA, XMRB
      - CM reference stack (tail replica and input replica)
-     - 43.6 / 1 and 5.5 / 0.5
+     - 44.8 / 1 and 5.4 / 0.5
      - 4 and 1
      - 10.5
    * - XMCA, XMCB
      - NMOS cascode bias stack
-     - 2.3 / 2 and 3.3 / 0.5
+     - 2.9 / 2 and 3.4 / 0.5
      - 1
-     - 10
+     - 10.1
    * - XMPC
      - PMOS cascode bias diode
      - 1 / 2
      - 1
-     - 10
+     - 10.1
 
 Every MOS line carries AD, AS, PD and PS from its finger arrangement, with 0.29 um of diffusion beside
 each gate as the kit's schematic symbols count it, so the schematic simulation includes the drain
@@ -253,15 +254,15 @@ VCM is the common mode at which the input pair runs with its tail node where the
 auto-zero the input and output common modes are the same node, so VCM sets both.
 
 The NMOS cascode bias comes from a second stack in the same way. XMCA has the cascode node's voltage
-(tail node plus 0.4 V, the input pair's chosen drain-source voltage) as its VGS, and XMCB the NMOS
+(tail node plus 0.35 V, the input pair's chosen drain-source voltage) as its VGS, and XMCB the NMOS
 cascode's VGS at that body bias. The PMOS cascode bias is one diode, XMPC, whose VSG leaves 0.75 V
 across the loads.
 
 We chose a continuous CMFB with two difference pairs over a switched-capacitor one. The preamplifier
 must hold its common mode in compare as well as in auto-zero, with no phase of its own to refresh a
 switched-capacitor CMFB, and the device list has no resistor to sense the common mode with. The two
-pairs compare OP and OM with VCM, and their reference sides feed the diode XMC5, whose gate drives the
-loads. The CMFB draws 40 uA.
+pairs run at gm/ID 8 and compare OP and OM with VCM, and their reference sides feed the diode XMC5,
+whose gate drives the loads. The CMFB draws 40 uA.
 
 Common-mode loop
 ~~~~~~~~~~~~~~~~
@@ -325,7 +326,8 @@ at half the supply. The cross-coupled nmos stands on XP, whose voltage is solved
 the input device's current, and the input device in triode below it degenerates its gm. The node
 holds the cdd and cgg of both cross-coupled devices, their cgd once more (it sees the differential
 swing twice), the reset drain, the inverter's gate, 5 fF of wiring and the drain junctions from the
-junction table. Without the degeneration and junctions the estimate was 30 ps against 49 ps simulated.
+junction table. On the second sizes of the latch (a 3.9 um cross-coupled nmos), the estimate without the degeneration
+and junctions was 30 ps against 49 ps simulated at tt and 27 C.
 The predicted sigma adds the input pair's table sigma and the two cross-coupled pairs' table sigmas
 weighted by their sensitivities. The sensitivities are themselves from a simulation, so the sigma
 check is not independent of the bench, and it would not notice a change of the latch's topology.
@@ -345,7 +347,7 @@ The switches
 and XSS (a+ to INP on PHI_SMP) switch the input side, and XDA and XDS keep a- on INN through gates of the
 same size on the same phases, so that both capacitors see the same charge. XFP (g+ to om) and XFM (g- to
 op) close the auto-zero loop on PHI_AZ. XEQ joins g+ and g- during RESET. Each gate's nfet is on the
-phase and its pfet on the complement. VCMI reaches 2.21 V at fs and -40 C, where an nfet alone has
+phase and its pfet on the complement. VCMI reaches 2.17 V at fs and -40 C, where an nfet alone has
 little gate drive, so the feedback gates are transmission gates too.
 
 ``floz size`` reads the on-conductance of a 5 um finger at VDS 0.05 V from the switch table, which
@@ -368,8 +370,9 @@ After a full-scale compare, a+ has moved by the whole input difference and g+ fo
 leaves the rails. The feedback gate's junctions then conduct and disturb the charge on Caz+ (case C2
 of ``doc/design_review.rst``). The RESET pulse closes XEQ at the start of PHI_AZ, so the auto-zero loop
 starts with g+ equal to g-. We also tried resetting g+ and g- to the preamplifier's VCM instead. That
-node is a diode stack at 10 uA and cannot take the charge back quickly, and the residual grew (93 uV at
-tt 27 C and 372 uV at ss 125 C, against 67 uV and 208 uV with XEQ), so XEQ stayed.
+node is a diode stack at 10 uA and cannot take the charge back quickly. On the cells of the second
+latch sizing the residual grew from 67 to 93 uV at tt and 27 C and from 208 to 372 uV at ss and 125 C,
+so XEQ stayed.
 
 ``benches/azcomp_cycle.sp`` runs the whole comparator through six cycles: +1 mV, -1 mV, INP at VDD with
 INN at 0, -1 mV, INP at 0 with INN at VDD, and +1 mV, around half the supply. It prints the extremes of
@@ -423,11 +426,93 @@ at every corner and temperature and prints them, but they gate nothing until the
 ``floz:cell`` rows of ``signoff/pending`` name those that are not met. Each limit comes from the budget
 under "The comparator".
 
+The table gives every stretch row of the cells from the signoff run on the tree of commit 8a0fd83, on
+the schematic at the five corners and three temperatures. ``latch_offset`` is the sigma of 40 mismatch
+samples at tt and 27 C only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt, 27 C
+     - worst, where
+     - result
+   * - switch_ron_input
+     - at most 714 Ohm
+     - 469 Ohm
+     - 572 Ohm, ss, 125 C
+     - met
+   * - switch_ron_feedback
+     - at most 714 Ohm
+     - 469 Ohm
+     - 572 Ohm, ss, 125 C
+     - met
+   * - caz
+     - 0.52 to 2.53 pF
+     - 1.000 pF
+     - 0.875 pF, ff (1.134 pF at ss)
+     - met
+   * - clkbuf_edge
+     - at most 0.5 ns
+     - 0.252 ns
+     - 0.317 ns, ss, 125 C
+     - met
+   * - clkbuf_skew
+     - at most 100 ps
+     - 35.5 ps
+     - 39.2 ps, fs, 125 C
+     - met
+   * - reset_pulse
+     - 0.3 to 2 ns
+     - 0.643 ns
+     - 0.504 ns, ff, -40 C
+     - met
+   * - reset_skew
+     - at most 100 ps
+     - 61.3 ps
+     - 74.8 ps, ss, 125 C
+     - met
+   * - clkbuf_current
+     - at most 130 uA
+     - 80.9 uA
+     - 87.3 uA, ff, 125 C
+     - met
+   * - az_recovery
+     - at most 100 uV
+     - 67.0 uV
+     - 199 uV, ss, 125 C
+     - missed at four points
+   * - cycle_decisions
+     - 0
+     - 0
+     - 0
+     - met
+   * - latch_tau
+     - at most 650 ps
+     - 51.3 ps
+     - 68.4 ps, ss, 125 C
+     - met
+   * - latch_delay
+     - at most 3 ns
+     - 0.590 ns
+     - 0.770 ns, ss, 125 C
+     - met
+   * - latch_offset
+     - sigma at most 10.4 mV
+     - 9.68 mV
+     - 9.68 mV, tt, 27 C
+     - met
+
+``az_recovery`` misses its 100 uV at 125 C at tt (110 uV), ss (199 uV), sf (113 uV) and fs (112 uV).
+It meets it at ff and 125 C (69 uV) and at every corner at -40 C and 27 C. ``caz`` reads the same at
+the three temperatures of a corner, 0.875 pF at ff, 1.134 pF at ss and 1.000 pF at the other three.
+
 Sizing
 ------
 
 The engine is the Tcl command ``floz`` with its parts in ``lib/floz/``. It reads the spec file,
-builds the tables, sizes the cell, predicts its figures and writes the netlist. ``floz check`` then
+builds the tables, sizes the cells, predicts their figures and writes the netlists. ``floz check`` then
 holds the prediction to ngspice.
 
 The spec file
@@ -436,38 +521,225 @@ The spec file
 ``specs/azcomp.tcl`` is Tcl, read command by command in a safe interpreter that knows only ``block``,
 ``supply``, ``clock``, ``temps``, ``corners``, ``limit`` and ``choose``. Its limits equal the locked
 table in ``signoff/azcomp.limits.toml``, which ``tests/tcl/spec.test`` reads to compare them. The
-``choose`` lines are the designer's choices, each with its unit:
+``choose`` lines are the designer's choices, each with its unit. The table lists them in the groups
+of the file.
 
 .. list-table::
    :header-rows: 1
 
-   * - knob
+   * - group
+     - knob
      - value
-     - use
-   * - caz, alpha_min, input_wiring
-     - 1 pF, 0.7, 20 fF
-     - starting Caz, least attenuation, wiring on each gate
-   * - mim_low, noise_share
-     - 0.89, 0.5
-     - MIM capacitance at the kit's low corner, the preamplifier's share of the 0.5 mV noise limit
-   * - tail_current, input_length, input_gm_over_id, input_vds
-     - 200 uA, 0.5 um, 17, 0.4 V
-     - input pair
-   * - nmos_cascode_gm_over_id, pmos_cascode_gm_over_id
-     - 14, 8
-     - cascodes, at L 0.5 um
-   * - load_length, load_gm_over_id, load_vsd
-     - 1 um, 5.5, 0.75 V
-     - PMOS loads
-   * - vcm_target, cmfb_tail_current, cmfb_gm_over_id
-     - 1.85 V, 20 uA, 13
-     - common mode in auto-zero and the CMFB
-   * - bias_current, bias_length, bias_gm_over_id
-     - 10 uA, 1 um, 9
-     - bias mirrors
-   * - finger_width, latch_load
-     - 10 um, 30 fF
-     - target finger width, latch input on each output
+     - meaning
+   * - Auto-zero capacitor and input attenuation
+     - ``caz``
+     - 1 pF
+     - Caz of each side to start from, grown in 0.25 pF steps while alpha or the noise needs more
+   * -
+     - ``alpha_min``
+     - 0.7
+     - least attenuation Caz/(Caz + Cin + wiring)
+   * -
+     - ``input_wiring``
+     - 20 fF
+     - wiring on each gate node, counted in alpha and the noise
+   * -
+     - ``mim_low``
+     - 0.89
+     - MIM capacitance at the kit's low corner over the nominal one (1.78 against 2.0 fF/um2)
+   * -
+     - ``noise_share``
+     - 0.5
+     - share of the 0.5 mV noise limit left to the sampled and amplifier noise at 125 C
+   * - Input pair
+     - ``tail_current``
+     - 200 uA
+     - tail current of the preamplifier
+   * -
+     - ``input_length``
+     - 0.5 um
+     - length of the input pair, the cascodes, the upper diodes of both bias stacks and the phase
+       buffers' devices
+   * -
+     - ``input_gm_over_id``
+     - 17
+     - gm/ID of the input pair to start from, lowered a step at a time while alpha is short
+   * -
+     - ``input_vds``
+     - 0.35 V
+     - drain-source voltage of the input pair, which places the cascode node above the tail node
+   * - Cascodes and loads
+     - ``nmos_cascode_gm_over_id``
+     - 14
+     - gm/ID of the NMOS cascodes
+   * -
+     - ``pmos_cascode_gm_over_id``
+     - 8
+     - gm/ID of the PMOS cascodes
+   * -
+     - ``load_length``
+     - 1 um
+     - length of the PMOS loads and the CMFB diode
+   * -
+     - ``load_gm_over_id``
+     - 5.5
+     - gm/ID of the PMOS loads
+   * -
+     - ``load_vsd``
+     - 0.75 V
+     - source-drain voltage of the loads
+   * - Common mode and bias
+     - ``vcm_target``
+     - 1.85 V
+     - common mode in auto-zero (VCMI) that the sizing aims at
+   * -
+     - ``cmfb_tail_current``
+     - 20 uA
+     - tail current of each CMFB pair
+   * -
+     - ``cmfb_gm_over_id``
+     - 8
+     - gm/ID of the CMFB pairs
+   * -
+     - ``bias_current``
+     - 10 uA
+     - IBIAS and the current of each bias branch
+   * -
+     - ``bias_length``
+     - 1 um
+     - length of the tail, the CMFB pairs and tails, the CM reference's lower diode and the bias mirrors
+   * -
+     - ``bias_gm_over_id``
+     - 9
+     - gm/ID of the IBIAS diode and the PMOS bias diode
+   * - Layout and load
+     - ``finger_width``
+     - 10 um
+     - finger width aimed at, twice that for the input pair
+   * -
+     - ``latch_load``
+     - 30 fF
+     - latch input on each output, in the predicted unity-gain frequency
+   * - Latch
+     - ``gain_strobe_least``
+     - 49.6
+     - the preamplifier's least gain at strobe over the corners (sf, 125 C, extracted)
+   * -
+     - ``latch_offset_share``
+     - 0.25
+     - the latch's share of the 3 mV offset limit
+   * -
+     - ``latch_pair_fraction``
+     - 0.5
+     - the input pair's part of that share, in power
+   * -
+     - ``latch_cross_fraction``
+     - 0.4
+     - the cross-coupled nmos pair's part, in power
+   * -
+     - ``latch_cross_sensitivity``
+     - 0.59
+     - trip-point shift per volt of threshold shift of a cross-coupled nmos
+   * -
+     - ``latch_pmos_sensitivity``
+     - 0.18
+     - the same for a cross-coupled pmos
+   * -
+     - ``latch_length``
+     - 0.5 um
+     - length of every latch device
+   * -
+     - ``latch_gm_over_id``
+     - 10
+     - gm/ID at which the mismatch table is read
+   * -
+     - ``latch_tau``
+     - 150 ps
+     - regeneration time constant aimed at
+   * -
+     - ``latch_pmos_ratio``
+     - 2
+     - pmos width over nmos width in the cross-coupled pairs and the inverters
+   * -
+     - ``latch_tail_ratio``
+     - 2
+     - tail width over the width of one input device
+   * -
+     - ``latch_reset_width``
+     - 1 um
+     - width of the four reset pfets
+   * -
+     - ``sr_width``
+     - 1 um
+     - nfet width of the inverters and pfet width of the NAND gates, whose nfet stacks are twice as wide
+   * -
+     - ``latch_wiring``
+     - 5 fF
+     - wiring on each regeneration node
+   * - Switches
+     - ``az_time``
+     - 10 ns
+     - auto-zero time in which Caz must settle through the gates
+   * -
+     - ``settle_constants``
+     - 7
+     - time constants of the gates and Caz that must fit in az_time
+   * -
+     - ``input_switch_share``
+     - 0.5
+     - the input gate's share of the total on-resistance
+   * -
+     - ``switch_pmos_ratio``
+     - 2
+     - pfet width over nfet width in every gate
+   * -
+     - ``vcmi_low``
+     - 1.3 V
+     - lower end of the range over which the feedback gates are judged
+   * -
+     - ``vcmi_high``
+     - 2.4 V
+     - upper end of that range
+   * - Capacitors
+     - ``caz_units``
+     - 4
+     - square MIM units on each side
+   * -
+     - ``mim_least_side``
+     - 2 um
+     - smallest unit side that the layout draws
+   * -
+     - ``mim_most_side``
+     - 30 um
+     - largest unit side that the layout draws
+   * -
+     - ``preamp_ugf_least``
+     - 101 MHz
+     - least unity-gain frequency of the auto-zero loop, which sets the largest Caz
+   * - Phase buffers
+     - ``edge_time``
+     - 300 ps
+     - 10 to 90 % edge aimed at on each buffered net
+   * -
+     - ``fanout``
+     - 4
+     - driver width over the width of the stage before it
+   * -
+     - ``buffer_pmos_ratio``
+     - 2
+     - pfet width over nfet width
+   * -
+     - ``clock_wiring``
+     - 10 fF
+     - wiring on each buffered net
+   * -
+     - ``reset_stages``
+     - 3
+     - inverters in the delay chain of RESET, an odd number
+   * -
+     - ``reset_length``
+     - 1 um
+     - length of those inverters
 
 A spec file that calls anything else, a missing or repeated key, a wrong unit or a garbled line is
 refused with its file and line, and nothing is written.
@@ -487,11 +759,22 @@ the current per micron of a 10 um one (E5). A lookup interpolates id, gm, gds an
 logarithm and the rest linearly, multiplies by the width ratio, and refuses a point outside the grid.
 
 The noise table holds the thermal noise factor gamma = S_thermal/(4kT gm) and the flicker share of
-the drain noise at 100 MHz, from a ``.noise`` run per VGS step, at VDS 0.4, 0.8 and 1.65 V and VSB 0,
-0.5, 1 and 1.5 V. The mismatch table holds the sigma of the VGS difference of 40 matched pairs per
+the drain noise at 100 MHz, from a ``.noise`` run per VGS step, at VDS 0.3, 0.4, 0.8 and 1.65 V and VSB
+0, 0.5, 1 and 1.5 V. The mismatch table holds the sigma of the VGS difference of 40 matched pairs per
 device, L and gm/ID at equal current, with fixed seeds. Each file's header names the model files'
 checksums, the start-up lines and the sweep, and a table is rebuilt only when they change. A cold
-build took 189 s on two cores in the test run of commit 1d03cf3 (see "Run time").
+build took 189 s on two cores in the test run of commit 1d03cf3 (see "Run time"), before the switch and
+junction tables were added.
+
+Two more tables serve the cells around the preamplifier. The switch table holds the on-conductance
+id/VDS of a 5 um finger at L 0.5 um and VDS 0.05 V, for VGS and VSB from 0 to 3.3 V in 0.1 V steps, and
+a lookup interpolates it in its logarithm. The junction table holds the drain junction per um of finger
+width for fingers of 1, 2, 5 and 10 um, at reverse biases from 0 to 3.3 V in 0.3 V steps. Each entry is
+the drain capacitance at 10 MHz of a device with the drain's AD and PD less that of the same device with
+AD = 0 and PD = w, and it must agree with the difference of the operating point's capbd within 0.5 %.
+The cards give every drain a gate-edge sidewall whatever AD and PD say, and the sweep tables' cdd leaves
+it out as well, so the gate edge has its own column. The bare device takes PD = w rather than 0, because
+with PD = 0 the cards' permod 1 gives a negative sidewall that BSIM4 adds in at exactly zero bias.
 
 ``tests/py/test_tables.py`` holds the tables to other calculations. The figures below are from a run
 of it on commit 4e786cc, and every test run prints them again. One lookup equals scipy's
@@ -504,11 +787,21 @@ ngspice, and the ss table is 36 to 67 mV away at the same points. The seventh, t
 L 2 um with a 1.1 um finger, is 11.2 mV off and stays in the tests as a listed miss. The noise factor
 at the input pair's bias reads 1.060 against 1.093 from a direct ``.noise`` run.
 
+The figures of the two new tables come from a run of
+``python3 -m pytest tests/py/test_tables.py -k "switch or junction"`` on the tree of commit 8a0fd83.
+The switch table's conductance is held within 2 % of the operating point of a 5 um device at VDS
+0.05 V. It equals it for the nfet at VGS 3.3 V and VSB 0, and it is 0.55 % low for the nfet and 1.17 %
+low for the pfet at VGS and VSB 1.65 V. The junction column is held within 3 % of the same difference
+taken from an AC run at 1 MHz. It is within 0.1 % for 5 um fingers of both devices at 1.65 V and for a
+1 um nfet finger at 0 V. With AD = PD = 0 as the bare device, that last point would read 0.463 fF/um
+against 0.377 fF/um. At 0 V the nfet's column is within 0.2 % of the card's cjs and cjsws (0.3369
+against 0.3375 fF/um for a 5 um finger), and its gate edge equals the card's cjswgs, 0.0548 fF/um.
+
 The procedure
 ~~~~~~~~~~~~~
 
-``floz size`` works at tt and 27 C, on the tt tables. The figures in the steps come from its run on
-commit 25f796b, which the test run of commit 1d03cf3 repeated.
+``floz size`` works at tt and 27 C, on the tt tables. The figures in the steps come from the sizing
+that ``floz check`` ran first on commit 8a0fd83.
 
 1. The input pair takes half the tail current at ``input_gm_over_id``. Its VGS sets the tail node
    below VCMI, and the body bias that follows changes the VGS again, so the two are solved together.
@@ -516,11 +809,12 @@ commit 25f796b, which the test run of commit 1d03cf3 repeated.
    with the rounded finger width. Cin is cgg plus cgd times the gain to the cascode node,
    gm1/(gm3 + gmb3), and alpha = Caz/(Caz + Cin + wiring). If alpha is below 0.7 the pair's gm/ID is
    lowered by one step, and after ten steps Caz grows by 0.25 pF. Here the first attempt gave alpha
-   0.84 with a pair of 4 x 22.7 um and Cin 164 fF, so Caz stays at 1 pF.
-2. The NMOS cascodes stand on the cascode node, 0.4 V above the tail node, at gm/ID 14. The loads take
-   0.75 V at gm/ID 5.5, and the PMOS cascodes the rest of the headroom at gm/ID 8.
-3. The tail is 20 times the IBIAS diode, sized at gm/ID 9. The CMFB pairs are at gm/ID 13 with their
-   20 uA tails, and the CMFB diode has the loads' current density at a fifth of their current.
+   0.842 with a pair of 4 x 23 um and Cin 168 fF, so Caz stays at 1 pF.
+2. The NMOS cascodes stand on the cascode node, 0.35 V above the tail node, at gm/ID 14. The loads
+   take 0.75 V at gm/ID 5.5, and the PMOS cascodes the rest of the headroom at gm/ID 8.
+3. The tail is 20 times the IBIAS diode, sized at gm/ID 9. The CMFB pairs are at gm/ID 8 with their
+   20 uA tails (see "Common-mode loop"), and the CMFB diode has the loads' current density at a fifth
+   of their current.
 4. The bias stacks are sized for the node voltages above, as described under "Bias and common mode".
    The PMOS cascode bias diode takes the shortest table length that keeps it at least 1 um wide.
 5. With all widths fixed, the operating point in auto-zero is solved again on the tables, with the
@@ -528,9 +822,13 @@ commit 25f796b, which the test run of commit 1d03cf3 repeated.
    predicted VGS, gm and current come from this pass.
 6. The noise budget is checked at 125 C with the MIM capacitance at its low corner. The sampled part
    2 kT (Caz + Cin + wiring)/Caz^2 and the amplifier's white noise, sampled twice over a bandwidth of
-   pi/2 times the unity-gain frequency, give 192 uV against the preamplifier's share of 250 uV. A
+   pi/2 times the unity-gain frequency, give 192.8 uV against the preamplifier's share of 250 uV. A
    larger total would grow Caz in 0.25 pF steps. The 27 C tables are used at 125 C, so gm is taken
    too high there, and the noise row of the comparator will settle the figure.
+7. The latch, the switches, the capacitors and the phase buffers follow, as described in their
+   sections. The latch takes alpha from step 1, the switches and capacitors take Caz, and the phase
+   buffers take the gate loads of the sized switches and latch. The range of Caz in the budget, 0.513
+   to 2.532 pF, comes from the predicted Cin, gm and output node.
 
 The predicted figures go to ``build/azcomp/predicted.tcl``. The DC gain is gm1 Rout, with Rout the
 parallel of (1 + (gm3 + gmb3)/gds3)/gds1 + 1/gds3 and the same for the PMOS side. The unity-gain
@@ -543,11 +841,12 @@ estimate ln(1000)/(2 pi UGF).
 The prediction check
 ~~~~~~~~~~~~~~~~~~~~
 
-``floz check specs/azcomp.tcl`` sizes again, runs ``preamp_loop``, ``preamp_step``, ``preamp_noise``
-and an operating-point deck of every device on the generated netlist at tt and 27 C, and prints the
-table below. A figure more than 25 % off, or a device outside its bands, fails with "prediction off".
-The figures come from the run of ``floz check`` on commit 25f796b, and the test run of commit 1d03cf3
-printed the same table.
+``floz check specs/azcomp.tcl`` sizes again and simulates the generated netlists at tt and 27 C. For
+the preamplifier it runs ``preamp_loop``, ``preamp_step``, ``preamp_noise`` and an operating-point deck
+of every device. For the other cells it runs ``latch``, ``switches``, ``caps``, ``clkbuf`` and
+``azcomp_cycle`` once each, and the latch bench again with 40 mismatch samples (seeds 1 to 40). A figure
+more than 25 % off, or a device outside its bands, fails with "prediction off". The figures below come
+from the run of ``floz check`` on commit 8a0fd83.
 
 .. list-table::
    :header-rows: 1
@@ -557,53 +856,118 @@ printed the same table.
      - simulated
      - error
    * - gm of one input device (mS)
-     - 1.758
+     - 1.762
      - 1.776
-     - -1.0 %
+     - -0.8 %
    * - Cin (fF)
-     - 163.8
-     - 163.7
-     - 0.0 %
+     - 167.6
+     - 166.9
+     - +0.4 %
    * - alpha
-     - 0.845
-     - 0.845
-     - 0.0 %
+     - 0.8421
+     - 0.8426
+     - -0.1 %
    * - DC gain (V/V)
-     - 448
-     - 436
+     - 444
+     - 431
      - +2.9 %
    * - unity-gain frequency (MHz)
-     - 222.9
-     - 215.9
-     - +3.2 %
+     - 225.2
+     - 216.7
+     - +3.9 %
    * - noise density at 100 MHz (nV/rtHz)
-     - 4.87
-     - 4.97
-     - -2.0 %
+     - 4.86
+     - 4.98
+     - -2.3 %
    * - supply current (uA)
-     - 298.7
      - 298.3
+     - 297.9
      - +0.1 %
 
-The settling is not predicted within 25 %. The linear estimate of 4.9 ns is a bound, and the bench
-reads 1.6 ns, because the charge shared at the switch closure leaves far less error than the
+The simulated alpha in this table is Caz/(Caz + Cin + wiring) with the simulated Cin and the predicted
+Caz and wiring. The settling is not predicted within 25 %. The linear estimate of 4.9 ns is a bound, and
+the bench reads 1.3 ns, because the charge shared at the switch closure leaves far less error than the
 saturated output swing that the threshold is set from. ``floz check`` holds the bench to the bound.
-The noise budget figure at 125 C is printed but not simulated, since the noise bench of the
-comparator does not exist yet.
+The noise budget figure at 125 C is printed but not simulated, since the noise bench of the comparator
+does not exist yet.
+
+The other cells are held to their own benches in the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - bench
+     - predicted
+     - simulated
+     - error
+   * - latch regeneration time constant (ps)
+     - latch
+     - 46.1
+     - 51.3
+     - -10.2 %
+   * - latch offset sigma, 40 samples (mV)
+     - latch
+     - 9.97
+     - 9.68
+     - +3.0 %
+   * - worst on-resistance of an input gate (Ohm)
+     - switches
+     - 494
+     - 469
+     - +5.3 %
+   * - worst on-resistance of a feedback gate (Ohm)
+     - switches
+     - 494
+     - 469
+     - +5.3 %
+   * - Caz of one side (pF)
+     - caps
+     - 1.000
+     - 1.000
+     - 0.0 %
+   * - slowest buffered edge (ns)
+     - clkbuf
+     - 0.300
+     - 0.252
+     - +19.1 %
+   * - supply current of the phase buffers (uA)
+     - clkbuf
+     - 88.7
+     - 81.0
+     - +9.6 %
+   * - alpha
+     - azcomp_cycle
+     - 0.842
+     - 0.820
+     - +2.7 %
+
+The time constant is predicted as described under "The latch", and the bench reads it from the growth
+of LN - LP between 50 and 450 mV. The predicted sigma uses sensitivities that came from the latch bench
+itself, so that comparison is not independent. Both on-resistances are the worst case over the
+signal range, predicted from the switch table in 50 mV steps and measured by ``benches/switches.sp``
+with 5 mV across each closed gate. The edge prediction counts 10 fF of wiring on every buffered net,
+which the schematic does not have. The current prediction charges every buffered net once a period at
+40 MHz, while the bench averages the supply current of the buffers, their loads and the latch over the
+second period. The six-cycle bench reads alpha on the whole comparator from the steps of g+ - g- at
++1 mV and -1 mV, and there the gate nodes also carry the feedback and equalizing gates. Its 0.820 leaves
+about 220 fF beside Caz, some 50 fF more than the simulated Cin, where the prediction allows 20 fF of
+wiring.
 
 The bands for the operating points come from the accuracy that the tt tables reach. At each device's
 simulated voltages and current, the table's VGS is within 3.3 mV of ngspice (XMPC, the 1 um bias
-diode), its current within 2.6 % and its gm within 3.0 % (XMC1). We round these to 4 mV and 3 % and set
-the bands at three times that, 12 mV and 9 %. The check also fails when the tables no longer reach
-these bands at the simulated voltages. Every device's predicted VGS is within 3.7 mV and its gm within
-1.3 % of ngspice.
+diode), its current within 2.3 % (XMC1) and its gm within 2.3 % (XMRB). The bands are three times 4 mV
+and 3 %, which gives 12 mV and 9 %. The 4 mV and 3 % are the worst accuracy of the first run on commit
+25f796b (3.3 mV at XMPC and 3.0 % of gm at XMC1), rounded up. The check also fails when the tables no
+longer reach these bands at the simulated voltages. Every device's predicted VGS is within 3.7 mV and
+its gm within 1.1 % of ngspice.
 
 The planted fault ``tests/faults/ss_table.patch`` makes every tt lookup read the ss table. The sizing
-then predicts VGS from the slow models while the check simulates at tt. Run on a patched copy
-of commit 25f796b, the figures stayed within 25 %, as review finding R12 expected (the DC gain moved
-most, to +17.5 %), but every device's VGS was 29 to 126 mV off and the tables themselves read 133 mV
-off at XMPC, so the check failed with "prediction off". The faults check of signoff counted it as
-caught in the test run of commit 1d03cf3.
+then predicts VGS from the slow models while the check simulates at tt. In the faults check of the
+signoff run on the tree of commit 8a0fd83, the preamplifier's figures stayed within 25 %, as review
+finding R12 expected (the DC gain moved most, to +17.2 %). Every device's VGS was 27 to 126 mV off, the
+tables themselves read 133 mV off at XMPC, and the on-resistance of the switches was 25.2 % off, so the
+check failed with "prediction off" and signoff counted the fault as caught.
 
 Output common-mode window
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -620,8 +984,12 @@ the least margin as ``headroom_v``, which must stay above 0.1 V.
 The window for VCMI itself runs from 1.3 V to 2.4 V. The lower end is the input pair's VGS at 125 C
 (about 0.9 V) plus the tail's saturation voltage (0.24 V) and 0.15 V of margin. The upper end leaves 0.9 V of
 gate drive to the NMOS device of a feedback transmission gate at 3.3 V. VCMI follows the two diodes of
-the reference, so it moves by about -2.3 mV/K. At 27 C it is 1.84 V, and it spans 1.42 V to 2.19 V over
-the corners and temperatures on the extracted netlist, in the signoff run of commit 25f796b.
+the reference, so it moves by about -2.3 mV/K. At 27 C it is 1.82 V, and it spans 1.40 V to 2.17 V over
+the corners and temperatures on the extracted netlist, in the signoff run on the tree of commit 8a0fd83.
+
+In that run the NMOS cascode sets the least headroom margin at sf and 125 C (0.16 V), where VCMI is
+lowest, and the input pair sets it at fs and -40 C (0.19 V), where VCMI is highest. The input pair is
+the limiting device at every corner at -40 C and 27 C, and the NMOS cascode at tt, ff and sf at 125 C.
 
 Note that at 2.2 V an NMOS switch alone has little gate drive left, so the feedback switches must be
 transmission gates or PMOS devices. This is a requirement on ``floz_switches``.
@@ -631,7 +999,7 @@ Layout
 
 ``layout/floz_preamp.tcl`` draws the cell in Magic from the kit's device generators and reads W, L, nf
 and m of every device from ``cells/floz_preamp.spice``, so a new sizing redraws it. ``make layout``
-writes ``build/gds/floz_preamp.gds``. The cell is 35.07 um wide and 94.41 um tall.
+writes ``build/gds/floz_preamp.gds``. The cell is 35.07 um wide and 95.31 um tall.
 
 The input pair sits in the middle in two rows, ABBA over BAAB, with a dummy finger at each row end
 whose drain, gate and source are tied to VSS. The NMOS cascodes and the CMFB devices stand in columns on
@@ -673,7 +1041,8 @@ loading of both sides kept. ``benches/preamp_step.sp`` runs auto-zero, then comp
 at strobe and the settling time after the saturating compare. The two benches were one deck at first,
 but every time step of the transient then solved the idle loop copy too, and a run on the extracted
 netlist took 142 s. Split, and with a 20 ps step, they take 6.6 s and 15.6 s at tt and 27 C with the
-same figures to three digits.
+same figures to three digits. A third bench, ``benches/preamp_cm.sp``, steps the CM reference in
+auto-zero, as described under "Common-mode loop".
 
 Two more benches serve ``floz check`` only and carry no rows. ``benches/preamp_noise.sp`` biases the
 cell through 1 MH inductors from each output to its own gate, which close the auto-zero loop at DC and
@@ -686,6 +1055,21 @@ device.
 figure of every row to a second calculation. The loop gain, unity-gain frequency and phase margin are compared with
 the closed-form loop gain of the stand-in, and the gain at strobe and the settling time with a scipy
 integration of the same switched linear circuit.
+
+The common-mode bench and the cell benches have stand-in tests of the same kind in ``tests/py/``, and
+each of them also breaks its stand-in and expects the figure to be withheld.
+``test_preamp_cm.py`` closes ``benches/preamp_cm.sp`` around a second-order tank and holds the
+overshoot and the settling to 1 % to the closed-form step response. ``test_latch_bench.py`` drives
+``benches/latch.sp`` with a behavioural latch whose difference grows as exp(t/tau) from a set trip
+point, and checks the trip point to half a search step, tau and the delay of each sign against their
+closed forms. ``test_switches_bench.py`` puts resistors of known voltage law in place of the gates and
+checks the worst resistance and its voltage in both groups of ``benches/switches.sp``.
+``test_caps_bench.py`` measures capacitors of known value and checks both sides, the smaller one and
+that a series resistance is left out. ``test_clkbuf_bench.py`` replaces the buffers with ideal ramps
+and holds the edge, delay, skew, reset pulse and supply current of ``benches/clkbuf.sp`` to the
+stand-in's own timing. ``test_azcomp_cycle_bench.py`` runs ``benches/azcomp_cycle.sp`` on a comparator
+of ideal capacitors and switches with set auto-zero targets, and checks alpha, the residual of the
+worse sign, the excursion of g+ and g- and the count of wrong decisions.
 
 The project's own rows are in ``signoff/azcomp.toml``. They hold at the five process corners and at
 -40, 27 and 125 C, on the extracted netlist.
@@ -728,18 +1112,23 @@ The project's own rows are in ``signoff/azcomp.toml``. They hold at the five pro
    * - preamp_current
      - idd_ua
      - at most 340 uA
-     - the comparator's 600 uA, less 40 uA for the latch, 130 uA for the phase buffers and 90 uA of
-       spread
+     - the comparator's 600 uA, less 130 uA for the phase buffers with their loads and the latch, and
+       130 uA of spread (see "Budget")
+   * - preamp_cm_step
+     - cm_overshoot_pct
+     - at most 10 %
+     - the overshoot of a second-order loop with about 60 degrees of phase margin (see "Common-mode
+       loop")
 
 Results
 -------
 
 The predicted column comes from ``floz check specs/azcomp.tcl``, the schematic column from
 ``signoff sim signoff/azcomp.toml preamp_loop --schematic --corner tt`` and the same for
-``preamp_step``, and the extracted column and the corner tables from the whole ``signoff run
-signoff/azcomp.toml``. All were run on the tree of commit 25f796b, whose cell, layout and benches are
-unchanged since. The extracted netlist has 1599 resistors and 415 fF of wiring capacitance, and the
-cell's bounding box is 35.07 um by 94.41 um (3311 um2).
+``preamp_step`` and ``preamp_cm``, and the extracted column and the corner tables from the whole
+``signoff run signoff/azcomp.toml``. All were run on the tree of commit 8a0fd83. The extracted netlist
+has 1745 resistors and 407 fF of wiring capacitance, and the cell's bounding box is 35.07 um by
+95.31 um (3343 um2).
 
 .. list-table::
    :header-rows: 1
@@ -749,44 +1138,50 @@ cell's bounding box is 35.07 um by 94.41 um (3311 um2).
      - schematic
      - extracted
    * - DC loop gain (dB)
-     - 53.0
-     - 52.8
-     - 53.1
+     - 52.9
+     - 52.7
+     - 52.9
    * - unity-gain frequency (MHz)
-     - 222.9
-     - 215.9
-     - 204.6
+     - 225.2
+     - 216.7
+     - 205.6
    * - phase margin (deg)
      - not predicted
-     - 80.3
-     - 75.1
+     - 80.5
+     - 75.4
    * - gain at strobe (V/V)
      - not predicted
-     - 87.8
-     - 68.0
+     - 97.2
+     - 74.2
    * - auto-zero settling to 0.1 % (ns)
      - at most 4.9
-     - 1.63
-     - 2.03
+     - 1.34
+     - 2.07
    * - output common mode (V)
-     - 1.832
-     - 1.831
-     - 1.840
+     - 1.8145
+     - 1.8131
+     - 1.8248
    * - supply current with IBIAS (uA)
-     - 298.7
      - 298.3
-     - 296.4
+     - 297.9
+     - 296.0
+   * - common-mode step overshoot (%)
+     - not predicted
+     - 3.62
+     - 6.32
 
-The engine predicts neither the phase margin nor the gain at strobe, and the signoff rows hold both.
-The generated netlist carries junction areas, and the schematic's gain at strobe came down from 94.2
-on the first cell to 87.8, but the extracted one is still a fifth lower. The rest of the difference is
-the output wiring and the CMFB gate routing, which the schematic does not have.
+The engine predicts neither the phase margin, the gain at strobe nor the common-mode step, and the
+signoff rows hold all three. The CMFB pairs on OP and OM are a third of their former width, and the
+schematic's gain at strobe rose from 87.8 on commit 25f796b to 97.2. The extracted one, 74.2, is about
+a quarter lower. The extracted netlist adds the output wiring and the CMFB gate routing, which the
+schematic does not have. The common-mode step overshoots by 3.6 % on the schematic and by 6.3 % on the
+extracted netlist.
 
 Over the corners
 ~~~~~~~~~~~~~~~~
 
-Every row holds at the five process corners and three temperatures on the extracted netlist. The
-worst values are given below.
+Every row holds at the five process corners and three temperatures on the extracted netlist, in the
+signoff run on the tree of commit 8a0fd83. The worst values are given below.
 
 .. list-table::
    :header-rows: 1
@@ -796,37 +1191,41 @@ worst values are given below.
      - where
      - limit
    * - preamp_settle
-     - 3.38 ns
+     - 3.15 ns
      - sf, 125 C
      - at most 11 ns
    * - preamp_gain
-     - 47.1 dB
+     - 48.0 dB
      - sf, 125 C
      - at least 40 dB
    * - preamp_ugf
-     - 152 MHz
+     - 153 MHz
      - sf, 125 C
      - at least 101 MHz
    * - preamp_pm
-     - 72.4 deg
+     - 72.7 deg
      - fs, -40 C
      - at least 60 deg
    * - preamp_gain_strobe
-     - 43.4
+     - 49.6
      - sf, 125 C
      - at least 40
    * - preamp_cm
-     - 1.42 V and 2.19 V
+     - 1.40 V and 2.17 V
      - sf, 125 C and fs, -40 C
      - 1.3 V to 2.4 V
    * - preamp_headroom
-     - 0.113 V
+     - 0.158 V
      - sf, 125 C
      - at least 0.1 V
    * - preamp_current
      - 305 uA
      - fs, -40 C
      - at most 340 uA
+   * - preamp_cm_step
+     - 6.65 %
+     - sf, -40 C
+     - at most 10 %
 
 The output common mode and the least headroom margin at each point are given below, from the same
 run. The window holds at every corner.
@@ -838,36 +1237,43 @@ run. The window holds at every corner.
      - VCMI at -40, 27, 125 C (V)
      - least headroom margin at -40, 27, 125 C (V)
    * - tt
-     - 2.00, 1.84, 1.61
-     - 0.22, 0.29, 0.24
+     - 1.98, 1.82, 1.60
+     - 0.19, 0.25, 0.29
    * - ss
-     - 2.09, 1.94, 1.71
-     - 0.22, 0.29, 0.30
+     - 2.08, 1.92, 1.69
+     - 0.19, 0.25, 0.34
    * - ff
-     - 1.90, 1.75, 1.52
-     - 0.22, 0.29, 0.18
+     - 1.89, 1.73, 1.50
+     - 0.19, 0.25, 0.23
    * - sf
-     - 1.81, 1.65, 1.42
-     - 0.23, 0.30, 0.11
+     - 1.79, 1.63, 1.40
+     - 0.20, 0.26, 0.16
    * - fs
-     - 2.19, 2.03, 1.81
-     - 0.21, 0.26, 0.33
+     - 2.17, 2.02, 1.79
+     - 0.19, 0.25, 0.33
 
-The gain at strobe and the headroom have the least margins, both at sf and 125 C. The gain at strobe
-falls with temperature as gm falls, and reads 43.4 there against the limit of 40, lower than the first
-cell's 46.6. The latch will be sized for this value, not for the typical one.
+The output common mode at sf and 125 C comes closest to its limit, 1.40 V against 1.3 V. The gain at
+strobe (49.6 against 40), the headroom (0.158 V against 0.1 V), the DC gain, the unity-gain frequency
+and the settling also have their worst values there. The gain at strobe falls with temperature as gm
+falls, and the latch is sized for the value at sf and 125 C (``gain_strobe_least``), not for the
+typical one.
 
 Run time
 ~~~~~~~~
 
-We ran ``.ci/run`` on a fresh clone of commit 1d03cf3, with an empty HOME and pinned to two cores
-(``taskset -c 2,3``). ``make test`` took 528 s. The cold build of the tables took 189 s, ``floz size``
-7 s, the Python checks 38 s and ``floz check`` 11 s. The whole ``signoff run`` took 235 s. Inside it,
-the spec check took 209 s for the 30 runs of the two preamplifier benches on the extracted netlist,
-drc 10 s, pex 14 s, lvs 4 s, and the faults check 24 s for the planted diffusion-spacing and ss-table
-faults, both caught. The extracted figures of that run equal those of the tables above.
+We ran ``.ci/run`` on a fresh clone of commit 8a0fd83, with an empty HOME and pinned to two cores
+(``taskset -c 0,1``). It passed with 569 tests passed and none failed, and ``make test`` took 1653 s.
+The cold build of the tables took 232 s, ``floz size`` 9 s, the Tcl tests 158 s, the Python checks
+69 s and ``floz check`` 131 s, of which the 40 latch samples take most. The whole ``signoff run`` took
+1051 s. Inside it, the spec check took 614 s, drc 10 s, pex 14 s, lvs 3 s, and the faults check 435 s,
+most of it for the ss-table fault, which runs ``floz check`` on a clean and on a patched copy. Its
+figures equal those of the signoff run on 8 cores that the tables above come from.
 
-One run of each bench on the extracted netlist at tt and 27 C, with one ngspice thread, took 5.5 s for
-``preamp_loop`` and 17.4 s for ``preamp_step`` on the same tree, so the fifteen points cost about
-340 core-seconds. The plan budgets 5400 core-seconds for the whole comparator. The preamplifier's
-rows take about 6 % of it and the tables about 7 %, since their decks run in parallel on both cores.
+One run of each bench at tt and 27 C, with one ngspice thread, took about 5.5 s for ``preamp_loop``,
+17 s for ``preamp_step`` and 6 s for ``preamp_cm`` on the extracted netlist, and on the schematic 7 s
+for ``latch``, 12 s for ``azcomp_cycle``, 5 s for ``clkbuf``, 2.6 s for ``switches`` and 1.9 s for
+``caps``, all through ``signoff sim``. The spec check's runs add up to about 1140 core-seconds, of which
+the latch's 40 mismatch samples take 280. The plan budgets 5400 core-seconds for the whole comparator,
+and the whole CI run took 3306 core-seconds, 28 minutes of the 45 that the plan allows on two cores.
+The offset, noise, kick and tran benches are still to come, and the offset rows alone are budgeted at
+1800 core-seconds.

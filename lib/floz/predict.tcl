@@ -24,7 +24,7 @@ namespace eval floz::predict {
             latch_tau_ps       ps   1e12  "regeneration time constant, C/(gmn + gmp) at half the supply"
             latch_sigma_mv     mV   1e3   "offset sigma of the latch: its pairs from the mismatch table, the cross-coupled ones weighted by their sensitivity"
             latch_sigma_limit_mv mV 1e3   "the latch's share of the offset limit, as a sigma at its input"
-            latch_offset_in_uv uV   1e6   "the input pair's sigma at the comparator's input, over alpha and the least gain at strobe"
+            latch_offset_in_uv uV   1e6   "the latch's sigma at the comparator's input, over alpha and the least gain at strobe"
             latch_load_ff      fF   1e15  "capacitance of one regeneration node"
         }
         floz_switches {

@@ -625,7 +625,7 @@ proc floz::size::latch {spec alpha} {
         set design [inverter $design $cell XBB$side ${node}I ${node}B $gate [expr {$ratio * $gate}] $length $target "output buffer"]
     }
 
-    # SR latch of two NAND gates: OUTP = NAND(LN, OUTN), OUTN = NAND(LP, OUTP)
+    # SR latch of two NAND gates: OUTP = NAND(LNB, OUTN), OUTN = NAND(LPB, OUTP)
     lassign [fingers $cell XSN1 $gate $target] gate_width gate_count
     lassign [fingers $cell XSN1 [expr {2 * $gate}] $target] stack_width stack_count
     foreach {side input other output} {1 LNB OUTN OUTP 2 LPB OUTP OUTN} {
@@ -899,7 +899,7 @@ proc floz::size::clkbuf {spec switches latch} {
     set design [inverter $design $cell XISTB1 STROBE STB_N $first [expr {$ratio * $first}] $length $target "strobe buffer"]
     set design [inverter $design $cell XISTB2 STB_N STB $driver(STB) [expr {$ratio * $driver(STB)}] $length $target "strobe driver"]
 
-    # reset pulse: an odd chain of slow inverters from PHI_AZ, a NAND with PHI_AZ, and two drivers
+    # reset pulse: an odd chain of slow inverters from PHI_AZ and a NAND with PHI_AZ
     set stages [knob $spec reset_stages]
     if {$stages != round($stages) || $stages < 1 || int(round($stages)) % 2 == 0} {
         floz::fail "$cell XCH: the reset chain needs an odd whole number of stages, not $stages"
