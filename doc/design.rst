@@ -77,6 +77,9 @@ from ``signoff sim signoff/azcomp.toml preamp_step`` on the tree of this sizing)
    * - offset, 3 mV
      - the memory of a full-scale compare takes a tenth of the 1 mV test input
      - az_recovery, at most 100 uV
+   * - the rails
+     - g+ and g- stay between VSS and VDD after a full-scale compare (case C2)
+     - g_high at most 3.3 V, g_low at least 0 V
    * - delay, 6 ns
      - the latch takes 3 ns from 37 mV, including its SR latch; the phase buffers, the preamplifier's
        integration and margin take the rest
@@ -483,6 +486,16 @@ samples at tt and 27 C only.
      - 67.0 uV
      - 199 uV, ss, 125 C
      - missed at four points
+   * - g_high
+     - at most 3.3 V
+     - 3.98 V
+     - 4.18 V, fs, -40 C
+     - missed at every point
+   * - g_low
+     - at least 0 V
+     - -0.60 V
+     - -0.70 V, ff, 27 C
+     - missed at every point
    * - cycle_decisions
      - 0
      - 0
@@ -504,6 +517,9 @@ samples at tt and 27 C only.
      - 9.68 mV, tt, 27 C
      - met
 
+g+ and g- leave the rails after a full-scale compare at every point, as case C2 expected. The
+gp_high_v and gp_low_v figures of ``azcomp_cycle`` are held to the rails by the rows ``g_high`` and
+``g_low``, which the equalizing gate does not meet, since it acts only once PHI_AZ has begun.
 ``az_recovery`` misses its 100 uV at 125 C at tt (110 uV), ss (199 uV), sf (113 uV) and fs (112 uV).
 It meets it at ff and 125 C (69 uV) and at every corner at -40 C and 27 C. ``caz`` reads the same at
 the three temperatures of a corner, 0.875 pF at ff, 1.134 pF at ss and 1.000 pF at the other three.

@@ -133,8 +133,9 @@ Cases of the second reading
        that the auto-zero starts with no difference. A reset to the preamplifier's VCM left a larger
        residual, because that node cannot take the charge back quickly. g+ and g- still leave the
        rails, and the common mode after a full-scale cycle is not back by the end of PHI_AZ at 125 C.
-     - The ``azcomp_cycle`` bench (rows ``az_recovery`` and ``cycle_decisions``, on the schematic), whose
-       misses the pending row ``floz:cell:floz_switches`` lists. The tran bench is not built yet,
+     - The ``azcomp_cycle`` bench (rows ``g_high``, ``g_low``, ``az_recovery`` and ``cycle_decisions``,
+       on the schematic), whose misses the pending rows ``floz:cell:floz_switches`` and
+       ``floz:cell:floz_azcomp`` list. The tran bench is not built yet,
        pending ``azcomp:spec:delay``.
    * - C3
      - medium
