@@ -7,8 +7,8 @@ import tempfile
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 
 
-def run(deck_text, timeout=600):
-    """Run a deck in its own folder and return {name: value} of every 'name = value' line."""
+def execute(deck_text, timeout=600):
+    """Run a deck in its own folder with signoff's start-up lines; return its exit code and output."""
     with tempfile.TemporaryDirectory(prefix="floz_") as folder:
         path = os.path.join(folder, "run.sp")
         with open(path, "w") as handle:
@@ -18,15 +18,30 @@ def run(deck_text, timeout=600):
         environment = dict(os.environ, SPICE_USERINIT_DIR=folder)
         result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True,
                                 text=True, timeout=timeout, env=environment)
-    output = result.stdout + result.stderr
-    if result.returncode != 0 or re.search(r"^\s*Error", output, re.M):
-        raise RuntimeError("ngspice failed:\n" + output[-3000:])
+    return result.returncode, result.stdout + result.stderr
+
+
+def figures_of(output):
+    """{name: value} of every 'name = value' line of an ngspice output."""
     figures = {}
     for line in output.splitlines():
         match = FIGURE.match(line.strip())
         if match:
             figures[match.group(1)] = float(match.group(2))
     return figures
+
+
+def run_with_output(deck_text, timeout=600):
+    """The figures of a run and its whole output; a failed run raises."""
+    code, output = execute(deck_text, timeout)
+    if code != 0 or re.search(r"^\s*Error", output, re.M):
+        raise RuntimeError("ngspice failed:\n" + output[-3000:])
+    return figures_of(output), output
+
+
+def run(deck_text, timeout=600):
+    """Run a deck in its own folder and return {name: value} of every 'name = value' line."""
+    return run_with_output(deck_text, timeout)[0]
 
 
 def bench_with_cell(bench_path, cell_path, vdd=3.3):

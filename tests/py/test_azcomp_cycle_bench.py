@@ -1,7 +1,5 @@
 """The full-scale cycle bench measured on a behavioural floz_azcomp with known waveforms."""
 import os
-import subprocess
-import tempfile
 
 import pytest
 
@@ -37,21 +35,7 @@ def deck(bench_edit=(), cell_edit=(), **changes):
 
 def printed(text):
     """Every 'name = value' line of a run, whether or not ngspice reported errors."""
-    with tempfile.TemporaryDirectory(prefix="floz_") as folder:
-        path = os.path.join(folder, "run.sp")
-        with open(path, "w") as handle:
-            handle.write(text)
-        with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-            handle.write("\n".join(spice.INIT) + "\n")
-        environment = dict(os.environ, SPICE_USERINIT_DIR=folder)
-        result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True,
-                                text=True, timeout=120, env=environment)
-    figures = {}
-    for line in (result.stdout + result.stderr).splitlines():
-        match = spice.FIGURE.match(line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
+    return spice.figures_of(spice.execute(text, 120)[1])
 
 
 def alpha(cin):

@@ -1,8 +1,6 @@
 """The clock buffer bench measured on an ideal stand-in, against the stand-in's own timing."""
 import os
 import re
-import subprocess
-import tempfile
 
 import pytest
 
@@ -44,21 +42,9 @@ def simulate(changes=None, edit=None):
     for name, value in (changes or {}).items():
         unit = "u" if name.startswith("supply") else "" if name.endswith(("level", "stretch")) else "n"
         lines.append(f".param {name}={value}{unit}")
-    with tempfile.TemporaryDirectory(prefix="floz_clkbuf_") as folder:
-        path = os.path.join(folder, "run.sp")
-        with open(path, "w") as handle:
-            handle.write("\n".join(lines + [body]))
-        with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-            handle.write("\n".join(spice.INIT) + "\n")
-        result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True,
-                                timeout=120, env=dict(os.environ, SPICE_USERINIT_DIR=folder))
-    output = result.stdout + result.stderr
-    assert result.returncode == 0, output[-2000:]
-    figures = {}
-    for line in output.splitlines():
-        match = spice.FIGURE.match(line.strip())
-        if match and match.group(1) in FIGURES:
-            figures[match.group(1)] = float(match.group(2))
+    code, output = spice.execute("\n".join(lines + [body]), 120)
+    assert code == 0, output[-2000:]
+    figures = {name: value for name, value in spice.figures_of(output).items() if name in FIGURES}
     # every run reaches the reset count, so its absence means the deck did not run through
     assert "reset_count" in figures, output[-2000:]
     return figures

@@ -2,8 +2,6 @@
 import math
 import os
 import re
-import subprocess
-import tempfile
 
 import pytest
 from scipy.optimize import brentq
@@ -38,22 +36,9 @@ def simulate(edits=(), **parameters):
         assert old in cell
         cell = cell.replace(old, new)
     deck = spice.bench_with_cell(BENCH, STANDIN).replace(f".include {os.path.abspath(STANDIN)}", cell)
-    with tempfile.TemporaryDirectory(prefix="floz_latch_") as folder:
-        path = os.path.join(folder, "run.sp")
-        with open(path, "w") as handle:
-            handle.write(deck)
-        with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-            handle.write("\n".join(spice.INIT) + "\n")
-        environment = dict(os.environ, SPICE_USERINIT_DIR=folder)
-        result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True,
-                                text=True, timeout=120, env=environment)
-    output = result.stdout + result.stderr
-    assert result.returncode == 0, output[-3000:]
-    figures = {}
-    for text in output.splitlines():
-        match = spice.FIGURE.match(text.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
+    code, output = spice.execute(deck, 120)
+    assert code == 0, output[-3000:]
+    figures = spice.figures_of(output)
     return figures, bool(re.search(r"^\s*Error", output, re.M))
 
 

@@ -2,8 +2,6 @@
 import functools
 import os
 import re
-import subprocess
-from unittest import mock
 
 import numpy as np
 import pytest
@@ -42,17 +40,7 @@ def deck(damping=0.6, frequency=FREQUENCY, step=STEP, cell=None):
 
 def run(text):
     """Figures and the whole ngspice output of one run."""
-    outputs = []
-    ngspice = subprocess.run
-
-    def recorded(*args, **kwargs):
-        result = ngspice(*args, **kwargs)
-        outputs.append(result.stdout + result.stderr)
-        return result
-
-    with mock.patch.object(spice.subprocess, "run", recorded):
-        figures = spice.run(text)
-    return figures, outputs[0]
+    return spice.run_with_output(text)
 
 
 def step_response(time, damping, omega):
