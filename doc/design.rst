@@ -41,9 +41,10 @@ The ports are in the order of the subcircuit line.
      - signal inputs, 0 to VDD
    * - PHI_AZ, PHI_AZD, PHI_SMP, STROBE
      - input
-     - phases from VSS to VDD, buffered inside the block. PHI_AZ must fall before PHI_AZD, and
-       PHI_SMP must rise after PHI_AZD has fallen. The least gaps at the pins follow with the phase
-       generator.
+     - phases from VSS to VDD, buffered inside the block, with edges of at most 0.3 ns. PHI_AZ falls
+       at least 0.5 ns before PHI_AZD. PHI_SMP rises at least 1.0 ns after PHI_AZD has fallen, and
+       PHI_AZ and PHI_AZD rise at least 1.0 ns after PHI_SMP has fallen. STROBE rises at least 4.5 ns
+       after PHI_SMP. Every gap is taken at half the supply (see "Phase timing").
    * - OUTP, OUTN
      - output
      - decision, held by the SR latch from the strobe until the next one
@@ -377,11 +378,12 @@ node is a diode stack at 10 uA and cannot take the charge back quickly. On the c
 latch sizing the residual grew from 67 to 93 uV at tt and 27 C and from 208 to 372 uV at ss and 125 C,
 so XEQ stayed.
 
-``benches/azcomp_cycle.sp`` runs the whole comparator through six cycles: +1 mV, -1 mV, INP at VDD with
-INN at 0, -1 mV, INP at 0 with INN at VDD, and +1 mV, around half the supply. It prints the extremes of
-g+ and g- (``gp_high_v``, ``gp_low_v``), alpha measured from the 1 mV steps, the count of wrong
-decisions, and ``az_residual_uv``: how far the auto-zero after each full-scale cycle leaves g+ - g- from
-where a 1 mV cycle leaves it, divided by alpha.
+``benches/tran.sp`` runs the whole comparator through six periods: +1 mV, -1 mV, INP at VDD with
+INN at 0, -1 mV, INP at 0 with INN at VDD, and +1 mV, around half the supply (see "Decisions, delay
+and current"). Besides its delay and current it prints the extremes of g+ and g- (``gp_high_v``,
+``gp_low_v``), alpha measured from the 1 mV steps, and ``az_residual_uv``: how far the auto-zero after
+each full-scale period leaves g+ - g- from where a 1 mV period leaves it, divided by alpha. It took the
+place of the six-cycle bench ``azcomp_cycle``, which drove the phases from pulse sources.
 
 The auto-zero capacitors
 ------------------------
@@ -419,6 +421,173 @@ skew of each phase against its complement and of RESET against RESET_B, the larg
 the width and count of the RESET pulse, and the average supply current of the buffers, their loads and
 the latch.
 
+Phase timing
+------------
+
+``benches/phasegen.sp`` makes the four phases in XSPICE digital models, and every bench of the whole
+comparator includes it. A 160 MHz master clock steps a two-bit Johnson counter of ``d_dff`` through the
+four 6.25 ns slots of each period. PHI_SMP follows the counter's second bit (slots 2 and 3), STROBE is
+slot 3, and PHI_AZ is the complement of PHI_SMP. Three delays of ``d_inverter`` and ``d_buffer`` models
+make the gaps, each gated by ``d_and`` or ``d_or`` so that the order cannot be lost. PHI_AZ rises only
+once PHI_SMP has been low for ``gap_az``, PHI_SMP rises only once PHI_AZD has been low for
+``gap_smp``, and PHI_AZD rises with PHI_AZ and falls ``gap_order`` after it. Every other gate of the
+generator takes 0.1 ns. ``dac_bridge`` drives the pins from VSS to VDD with linear edges of 0.3 ns.
+OUTP returns through ``adc_bridge`` to a capture ``d_dff`` that the counter clocks at the slot-1 edge of
+the next period, 12.5 ns after the strobe.
+
+The gaps are the least ones that the port table states, and every bench runs at exactly those. The
+block needs them because its buffers take part of each gap. With 1.0 ns at the pins, the least
+non-overlap at the switch gates is 0.607 ns at sf and 125 C, so the schematic needs 0.89 ns there to
+keep its 0.5 ns. We state 1.0 ns, which leaves 0.11 ns for the wiring of the layout that is still to
+come. ``gap_order`` is 0.5 ns. With it the feedback gates are fully off at least 0.19 ns (ss, 125 C)
+before the input gates start to open, which the stretch row ``az_order`` holds at every point.
+
+A first generator delayed PHI_AZD by ``gap_order`` on both edges. The auto-zero after a full-scale
+compare then started with a+ and a- floating for 0.5 ns while the RESET pulse equalized g+ and g-, and
+the residual of ``az_recovery`` rose from 124 uV to 302 uV at tt and 125 C. PHI_AZD now rises one gate
+after PHI_AZ.
+
+The edges below are those of period 1 of ``benches/tran.sp`` at tt and 27 C on the schematic, at half
+the supply and from the start of the period, printed by ``signoff sim signoff/azcomp.toml tran
+--schematic`` on the tree of commit {COMMIT}. The switch gates are the outputs of ``floz_clkbuf``. The
+true line of each phase drives the nfet gates and the complement the pfet gates, which fall and rise
+the other way.
+
+.. list-table::
+   :header-rows: 1
+
+   * - phase
+     - rises at the pin
+     - falls at the pin
+     - rises at the gate
+     - falls at the gate
+     - complement falls
+     - complement rises
+   * - PHI_AZ
+     - 1.353 ns
+     - 12.953 ns
+     - 1.590 ns
+     - 13.234 ns
+     - 1.571 ns
+     - 13.199 ns
+   * - PHI_AZD
+     - 1.453 ns
+     - 13.453 ns
+     - 1.690 ns
+     - 13.739 ns
+     - 1.672 ns
+     - 13.691 ns
+   * - PHI_SMP
+     - 14.453 ns
+     - 25.353 ns
+     - 14.690 ns
+     - 25.639 ns
+     - 14.672 ns
+     - 25.591 ns
+   * - STROBE
+     - 19.103 ns
+     - 25.353 ns
+     - 19.334 ns
+     - 25.610 ns
+     -
+     -
+
+The buffers delay each edge by 0.22 to 0.29 ns. A falling true line lags its rising one by about
+0.05 ns, which is what the gaps lose at half the supply. The non-overlap row counts more than that.
+A gate is off once its true line is below 10 % and its complement above 90 % of the supply, and it
+starts to turn on when either line passes that level the other way, so each edge's swing also comes off
+the gap.
+
+Decisions, delay and current
+----------------------------
+
+``benches/tran.sp`` runs ``floz_azcomp`` with the phase generator through six periods at 40 MHz,
+about mid-supply. After the auto-zero of period 0, which starts from the operating point with PHI_AZ
+high, the inputs are +1 mV, -1 mV, full scale up (INP at VDD, INN at 0), -1 mV, full scale down and
++1 mV, each applied as PHI_AZ rises at the pin. IBIAS is drawn from the same VDD. The bench prints the
+figures below, and those of the full-scale rows under "Rows of the cells".
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - how it is measured
+   * - ``bad_decisions``
+     - captured decisions whose sign differs from the input's, out of six
+   * - ``delay_ns``
+     - from STROBE crossing half the supply at the pin to the later of OUTP and OUTN crossing it, in
+       the three 1 mV periods whose decision changes the outputs (periods 1, 3 and 5), the largest.
+       It is printed only when ``bad_decisions`` is zero.
+   * - ``idd_ua``
+     - average supply current over periods 1 to 5, IBIAS included
+   * - ``nonoverlap_ns``
+     - least gap at the switch gates between PHI_AZ or PHI_AZD and PHI_SMP, at both ends of compare
+       in every period, by the 10 and 90 % rule of "Phase timing"
+   * - ``az_lead_ns``
+     - least time from the feedback gates being fully off to the input gates starting to open
+   * - ``gain_to_latch``
+     - op minus om as STROBE rises at the pin, per volt of INP minus INN, from periods 0 and 1
+
+Periods 1 and 3 decide -1 mV after a positive decision, the second one right after a full-scale
+compare, and period 5 decides +1 mV after the negative full scale. Only these three move the outputs
+at 1 mV, since period 0 follows no decision. Taking the later output counts the second NAND of the SR
+latch, so the figure is the time until both outputs hold the new decision. The capture at the slot-1
+edge of the next period leaves 12.5 ns from the strobe, which covers the 1 ns of the slowest decision
+and the 0.1 ns of the bridge (case R1).
+
+The rows ``delay``, ``current`` and ``nonoverlap`` are held on the schematic of ``floz_azcomp`` at the
+five corners and three temperatures, as signoff's schematic items of those rows. The rows themselves
+stay open, because the block has no layout yet. The same deck at a 5 V supply gives the stretch rows
+``delay_5v``, ``current_5v`` and ``nonoverlap_5v``. Every decision was right at every point, at both
+supplies. The figures come from ``signoff sim signoff/azcomp.toml tran --schematic`` on the tree of
+commit {COMMIT}.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt, 27 C
+     - worst, where
+   * - delay
+     - at most 6 ns
+     - 0.757 ns
+     - 1.013 ns, ss, 125 C
+   * - current
+     - at most 600 uA
+     - 363.0 uA
+     - 373.9 uA, fs, -40 C
+   * - nonoverlap
+     - at least 0.5 ns
+     - 0.696 ns
+     - 0.607 ns, sf, 125 C
+   * - delay_5v (stretch)
+     - at most 6 ns
+     - 0.605 ns
+     - 0.851 ns, sf, 125 C
+   * - current_5v (stretch)
+     - at most 600 uA
+     - 420.5 uA
+     - 433.7 uA, fs, -40 C
+   * - nonoverlap_5v (stretch)
+     - at least 0.5 ns
+     - 0.738 ns
+     - 0.688 ns, sf, 125 C
+
+The delay takes a sixth of its limit. At tt and 27 C the strobe buffers take 0.23 ns of it, and the
+latch, its output inverters and the SR latch the rest. The negative decisions are the slower ones at
+every point at 3.3 V, by up to 21 ps. Of the 363 uA at tt and 27 C, the preamplifier draws 298 uA at
+its operating point (``preamp_loop`` on the schematic), which leaves 65 uA for the phase buffers, the
+switch gates and the latch. The ``clkbuf`` bench reads 81 uA for these with its own loads. At 5 V the
+current is 16 % higher.
+
+The gain from the input to the latch at the strobe is 70.8 at tt and 27 C and 45.3 at sf and 125 C.
+The latch was sized for alpha times the preamplifier's least gain at strobe, 0.842 times 49.6, taken by
+``preamp_step`` 6.25 ns into compare. The generator's strobe comes 4.65 ns after PHI_SMP instead, and
+``preamp_step`` gives 62.8 at sf and 125 C on the schematic against 55.1 (45.3 over alpha 0.822) in the
+comparator. If the extracted preamplifier loses the same 12 %, the latch's offset referred to the input
+is about 17 % above its share in the budget. The offset bench will show it.
+
 Rows of the cells
 -----------------
 
@@ -429,9 +598,10 @@ at every corner and temperature and prints them, but they gate nothing until the
 ``floz:cell`` rows of ``signoff/pending`` name those that are not met. Each limit comes from the budget
 under "The comparator".
 
-The table gives every stretch row of the cells from the signoff run on the tree of commit 8a0fd83, on
+The table gives every stretch row of the cells from the signoff run on the tree of commit {COMMIT}, on
 the schematic at the five corners and three temperatures. ``latch_offset`` is the sigma of 40 mismatch
-samples at tt and 27 C only.
+samples at tt and 27 C only. The rows of the top, ``az_recovery`` to ``az_order``, take their figures
+from ``benches/tran.sp``.
 
 .. list-table::
    :header-rows: 1
@@ -483,12 +653,12 @@ samples at tt and 27 C only.
      - met
    * - az_recovery
      - at most 100 uV
-     - 67.0 uV
-     - 199 uV, ss, 125 C
+     - 68.7 uV
+     - 232 uV, ss, 125 C
      - missed at four points
    * - g_high
      - at most 3.3 V
-     - 3.98 V
+     - 3.99 V
      - 4.18 V, fs, -40 C
      - missed at every point
    * - g_low
@@ -500,6 +670,11 @@ samples at tt and 27 C only.
      - 0
      - 0
      - 0
+     - met
+   * - az_order
+     - at least 0 ns
+     - 0.261 ns
+     - 0.191 ns, ss, 125 C
      - met
    * - latch_tau
      - at most 650 ps
@@ -518,10 +693,13 @@ samples at tt and 27 C only.
      - met
 
 g+ and g- leave the rails after a full-scale compare at every point, as case C2 expected. The
-gp_high_v and gp_low_v figures of ``azcomp_cycle`` are held to the rails by the rows ``g_high`` and
+gp_high_v and gp_low_v figures of ``tran`` are held to the rails by the rows ``g_high`` and
 ``g_low``, which the equalizing gate does not meet, since it acts only once PHI_AZ has begun.
-``az_recovery`` misses its 100 uV at 125 C at tt (110 uV), ss (199 uV), sf (113 uV) and fs (112 uV).
-It meets it at ff and 125 C (69 uV) and at every corner at -40 C and 27 C. ``caz`` reads the same at
+``az_recovery`` misses its 100 uV at 125 C at tt (123 uV), ss (232 uV), sf (132 uV) and fs (124 uV).
+It meets it at ff and 125 C (73 uV) and at every corner at -40 C and 27 C. With the pulse sources of
+the former six-cycle bench, whose edges took 0.1 ns and whose STROBE fell 1.25 ns before PHI_SMP, the
+worst was 199 uV. We have not traced which of the differences adds the 33 uV. The equalizing pulse and the common-mode recovery after a
+full-scale input are the open part of case C2. ``caz`` reads the same at
 the three temperatures of a corner, 0.875 pF at ff, 1.134 pF at ss and 1.000 pF at the other three.
 
 Sizing
@@ -860,9 +1038,9 @@ The prediction check
 ``floz check specs/azcomp.tcl`` sizes again and simulates the generated netlists at tt and 27 C. For
 the preamplifier it runs ``preamp_loop``, ``preamp_step``, ``preamp_noise`` and an operating-point deck
 of every device. For the other cells it runs ``latch``, ``switches``, ``caps``, ``clkbuf`` and
-``azcomp_cycle`` once each, and the latch bench again with 40 mismatch samples (seeds 1 to 40). A figure
+``tran`` once each, and the latch bench again with 40 mismatch samples (seeds 1 to 40). A figure
 more than 25 % off, or a device outside its bands, fails with "prediction off". The figures below come
-from the run of ``floz check`` on commit 8a0fd83.
+from the run of ``floz check`` in the CI run on commit {COMMIT}.
 
 .. list-table::
    :header-rows: 1
@@ -953,10 +1131,20 @@ The other cells are held to their own benches in the same run.
      - 81.0
      - +9.6 %
    * - alpha
-     - azcomp_cycle
+     - tran
      - 0.842
      - 0.820
      - +2.7 %
+   * - decision delay at 1 mV (ns)
+     - tran
+     - 0.778
+     - 0.757
+     - +2.8 %
+   * - supply current of the comparator (uA)
+     - tran
+     - 396.9
+     - 363.0
+     - +9.3 %
 
 The time constant is predicted as described under "The latch", and the bench reads it from the growth
 of LN - LP between 50 and 450 mV. The predicted sigma uses sensitivities that came from the latch bench
@@ -965,10 +1153,59 @@ signal range, predicted from the switch table in 50 mV steps and measured by ``b
 with 5 mV across each closed gate. The edge prediction counts 10 fF of wiring on every buffered net,
 which the schematic does not have. The current prediction charges every buffered net once a period at
 40 MHz, while the bench averages the supply current of the buffers, their loads and the latch over the
-second period. The six-cycle bench reads alpha on the whole comparator from the steps of g+ - g- at
+second period. The tran bench reads alpha on the whole comparator from the steps of g+ - g- at
 +1 mV and -1 mV, and there the gate nodes also carry the feedback and equalizing gates. Its 0.820 leaves
 about 220 fF beside Caz, some 50 fF more than the simulated Cin, where the prediction allows 20 fF of
 wiring.
+
+The delay is predicted stage by stage. Each logic stage charges its node from the tt table's currents
+of its pull-up and pull-down in 1 ps steps, with the driver's gate-drain capacitance carrying the input
+edge across. The StrongARM first discharges its X nodes and then LN and LP by the pfet's threshold at
+half the tail current, while the input pair builds a difference of gm times the latch input times that
+time over the node capacitance. The latch input is 1 mV times alpha times the preamplifier's predicted
+gain after the 4.65 ns from PHI_SMP to STROBE (121). Regeneration then takes tau ln(swing over that
+difference). The parts at tt and 27 C are given below against the edges of period 1 of the tran bench,
+from a probe outside CI on the 30 ps version of the deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - predicted (ps)
+     - simulated (ps)
+   * - STROBE to STB_N
+     - 99
+     - 93
+   * - STB_N to STB, with 10 fF of clock wiring
+     - 180
+     - 139
+   * - discharge and regeneration of the StrongARM
+     - 184
+     - 138
+   * - LP to LPI
+     - 70
+     - 113
+   * - LPI to LPB
+     - 59
+     - 65
+   * - LPB to OUTN
+     - 119
+     - 125
+   * - OUTN to OUTP
+     - 68
+     - 68
+   * - total
+     - 778
+     - 741
+
+The close total is partly luck. The latch part is 46 ps slow, because the model's tail current
+(1.02 mA) leaves out the drop of the preamplifier's common mode when the latch fires and the input pair
+entering triode (0.66 to 0.74 mA simulated), and the first output inverter is 43 ps fast, because the
+model's exponential passes half the supply at about 15.6 V/ns where the simulation shows 9 V/ns. The
+current is the preamplifier's predicted 298.3 uA, the buffers' 88.7 uA and 9.9 uA for the latch's
+nodes recharged each period. It reads 9 % high, mostly because the full-scale periods starve one side
+of the preamplifier (279 uA in tran against 298 uA at its operating point) and because of the buffers'
+wiring allowance.
 
 The bands for the operating points come from the accuracy that the tt tables reach. At each device's
 simulated voltages and current, the table's VGS is within 3.3 mV of ngspice (XMPC, the 1 um bias
@@ -1083,9 +1320,14 @@ checks the worst resistance and its voltage in both groups of ``benches/switches
 ``test_caps_bench.py`` measures capacitors of known value and checks both sides, the smaller one and
 that a series resistance is left out. ``test_clkbuf_bench.py`` replaces the buffers with ideal ramps
 and holds the edge, delay, skew, reset pulse and supply current of ``benches/clkbuf.sp`` to the
-stand-in's own timing. ``test_azcomp_cycle_bench.py`` runs ``benches/azcomp_cycle.sp`` on a comparator
-of ideal capacitors and switches with set auto-zero targets, and checks alpha, the residual of the
-worse sign, the excursion of g+ and g- and the count of wrong decisions.
+stand-in's own timing. ``test_tran_bench.py`` runs ``benches/tran.sp`` on a comparator
+whose switch gates are the pins delayed by set amounts through XSPICE bridges, and whose outputs take
+the sign of the input at the strobe after a set delay. It holds the pin gaps and slots of the
+generator, the capture edge, the delay of each sign and output, the count of wrong decisions (one
+turned back after the delay among them), the supply current, and the non-overlap and order of every
+pair in every period to the stand-in's timing, within 6 ps. It also ports the checks of alpha, the
+residual, the excursion of g+ and g- from the former six-cycle bench. A waveform that is missing,
+stuck or cut short fails the run, and any gap that was not measured reads -1 s.
 
 The project's own rows are in ``signoff/azcomp.toml``. They hold at the five process corners and at
 -40, 27 and 125 C, on the extracted netlist.

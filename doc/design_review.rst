@@ -24,8 +24,9 @@ Findings of the design review
      - At ss and -40 C the decision and the XSPICE gate and bridge delays reach OUTP after a capture at
        the next slot 0, so the capture flip-flop takes the previous decision.
      - Capture at the slot-1 edge of the next period, and print ``bad_decisions`` from the tran bench.
-     - Not built yet (tran bench and phase generator), pending ``azcomp:spec:delay`` and
-       ``floz:phasegen:xspice``.
+     - ``benches/tran.sp`` with ``benches/phasegen.sp``. The capture comes 12.5 ns after the strobe,
+       against a slowest decision of 1.01 ns (ss, 125 C), and ``bad_decisions`` is zero at every point
+       of the ``delay`` and ``delay_5v`` rows. The row ``cycle_decisions`` holds it.
    * - R2
      - high
      - The output of the g+ half (om) was routed to OUTP, so OUTP fell for INP above INN.
@@ -33,8 +34,9 @@ Findings of the design review
        INN is above the trip point. In ``floz_preamp`` the g+ input drives the om drain, so op rises
        with GP.
      - For the preamplifier, the ``preamp_gain_strobe`` row of ``signoff/azcomp.toml`` (a positive
-       1 mV step on a+ must raise op above om by at least 40 mV x V/V). The comparator's polarity check
-       in tran is not built yet.
+       1 mV step on a+ must raise op above om by at least 40 mV x V/V). For the comparator,
+       ``bad_decisions`` of ``benches/tran.sp`` compares each captured OUTP with the sign of INP minus
+       INN at every corner, and ``delay_ns`` is withheld unless it is zero.
    * - R3
      - medium
      - The behavioural model compared volts with millivolts and held a constant delay near the trip
@@ -69,8 +71,9 @@ Findings of the design review
        planted fault.
      - Each fault gets a hand estimate before it is claimed, an uncaught fault stays listed as a miss,
        and the design is not slowed to catch it.
-     - The ``tail_half`` entry in ``signoff/azcomp.toml``. Its patch is not built yet, pending
-       ``azcomp:faults:tail_half``.
+     - The ``tail_half`` entry in ``signoff/azcomp.toml``, a listed miss under
+       ``azcomp:faults:tail_half``. We estimated at most 35 ps (G2 below) and measured -24 to +17 ps.
+       The entry ``tail_half_ugf`` plants the same patch against ``preamp_ugf``.
    * - R8
      - high
      - At 100 mV of input the input capacitors draw Cs times the input step every cycle, so kickback
@@ -89,7 +92,8 @@ Findings of the design review
      - 3.3 V phases at a 5 V supply leave the input inverters' pfets on.
      - The phases swing VDD at every supply. ``floz_clkbuf`` runs from VDD and its first stages take
        the pins directly.
-     - The ``clkbuf`` bench at 3.3 V. The 5 V rows need the tran bench, pending ``azcomp:spec:delay``.
+     - The ``clkbuf`` bench at 3.3 V, and the stretch rows ``delay_5v``, ``current_5v`` and
+       ``nonoverlap_5v`` of ``benches/tran.sp``, whose generator drives the pins at VDD.
    * - R11
      - high
      - The kit's mismatch for these devices has no Vth slope, so Pelgrom sizing underestimates the
@@ -133,24 +137,29 @@ Cases of the second reading
        that the auto-zero starts with no difference. A reset to the preamplifier's VCM left a larger
        residual, because that node cannot take the charge back quickly. g+ and g- still leave the
        rails, and the common mode after a full-scale cycle is not back by the end of PHI_AZ at 125 C.
-     - The ``azcomp_cycle`` bench (rows ``g_high``, ``g_low``, ``az_recovery`` and ``cycle_decisions``,
-       on the schematic), whose misses the pending rows ``floz:cell:floz_switches`` and
-       ``floz:cell:floz_azcomp`` list. The tran bench is not built yet,
-       pending ``azcomp:spec:delay``.
+     - ``benches/tran.sp`` follows each full-scale input with the opposite 1 mV (rows ``g_high``,
+       ``g_low``, ``az_recovery`` and ``cycle_decisions``, on the schematic). Their misses are listed
+       in the pending rows ``floz:cell:floz_switches`` and ``floz:cell:floz_azcomp``.
    * - C3
      - medium
      - The block only buffers its phases, so the non-overlap gaps must arrive at its pins, and nothing
        tells a user the gaps or the PHI_AZ-before-PHI_AZD order.
      - The port table and the datasheet must state the least gaps and the edge order at the pins, and
        the benches must run at those least gaps.
-     - Not built yet, pending ``floz:phasegen:xspice`` and ``floz:cell:floz_clkbuf``.
+     - The port table of ``doc/design.rst`` states the least gaps (0.5 ns from PHI_AZ to PHI_AZD,
+       1.0 ns between PHI_AZD and PHI_SMP at both ends) and the edge order, and ``benches/phasegen.sp``
+       runs at exactly those gaps. The ``nonoverlap`` row holds the gates to 0.5 ns at 15 points (least
+       0.607 ns) and ``az_order`` the order. The datasheet is not written yet, pending
+       ``floz:view:datasheet``.
    * - C4
      - medium
      - A decision that flips back after the delay measurement is counted in ``bad_decisions`` but fails
        no row.
      - The tran bench must print no ``delay_ns`` unless ``bad_decisions`` is present and zero, at every
        corner and temperature of the delay row.
-     - Not built yet, pending ``azcomp:spec:delay``.
+     - ``benches/tran.sp`` prints ``delay_ns`` only inside ``if bad_decisions eq 0``. Its stand-in
+       test turns a decision back after the delay and before the capture, and expects
+       ``bad_decisions`` above zero and no ``delay_ns``.
 
 Case C1 of the second reading said that ``reset`` in an ngspice trip-point search draws new mismatch at
 every step. It did not hold here. With the models loaded as signoff loads them, ngspice 45 gave the same
@@ -281,3 +290,57 @@ These came from the cell benches while the other cells were sized.
        which the model counts inside PD. It is about 31 % of the pfet's junction at 1.65 V.
      - The junction table keeps the gate edge in its own column, and the latch's prediction adds both.
      - The latch time constant of ``floz check``.
+
+Findings of the tran work
+-------------------------
+
+These came from ``benches/tran.sp`` and the planted faults while the phase generator was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix, or reason for none
+     - covered by
+   * - G1
+     - medium
+     - The first generator delayed PHI_AZD by its gap on both edges. The auto-zero after a full-scale
+       compare then began with a+ and a- floating for 0.5 ns while RESET equalized g+ and g-, and the
+       residual of ``az_recovery`` rose from 124 uV to 302 uV at tt and 125 C.
+     - PHI_AZD rises one gate after PHI_AZ and keeps its gap only on the falling edge.
+     - The ``az_recovery`` row.
+   * - G2
+     - low
+     - The halved preamplifier tail (``tail_half``). By hand, gm of the input pair falls by between
+       1/sqrt(2) and 1/2, so the signal at the latch falls as much and regeneration takes
+       tau ln(sqrt(2)) to tau ln(2) longer. With tau of 51 ps at tt and 27 C and 68 ps at ss and 125 C,
+       that is 18 to 47 ps against a delay row with 5 ns of margin, so the row cannot catch it.
+       ``preamp_step`` on the patched schematic gave a gain at strobe of 59.5 against 97.2 at tt and
+       27 C. The delay moved by -24 to +17 ps over the 15 points, less than the estimate, because at
+       60 to 80 mV the latch's delay is mostly its fixed part. Its sign was not traced.
+     - None to the design, which is not slowed to catch a fault. The patch also takes the auto-zero
+       loop's unity-gain frequency to 89.5 MHz at sf and 125 C on the schematic, against 101 MHz, and
+       the preamplifier's headroom to 0.076 V at fs and -40 C, against 0.1 V.
+     - ``tail_half`` against ``spec:delay``, a listed miss under ``azcomp:faults:tail_half``, and
+       ``tail_half_ugf`` against ``spec:preamp_ugf`` with the layout rebuilt from the patched netlist,
+       which a faults run caught at 87.4 MHz (sf, 125 C, extracted, 5 of 15 points below 101 MHz).
+   * - G3
+     - medium
+     - The generator's strobe comes 4.65 ns after PHI_SMP at the pins, while ``preamp_gain_strobe``
+       and the latch's sizing take the gain 6.25 ns into compare. At sf and 125 C the schematic gives
+       55.1 in the comparator against 62.8 in ``preamp_step``. If the extracted preamplifier loses the
+       same 12 %, the latch's offset at the input is about 17 % above its share.
+     - None yet. The offset bench of the next work measures the whole offset.
+     - The ``gain_to_latch`` figure of ``benches/tran.sp``, and the offset rows, pending
+       ``azcomp:spec:offset``.
+   * - G4
+     - low
+     - The planted non-overlap fault (``no_nonoverlap``) leaves two gate delays of 0.1 ns between the
+       fall of PHI_AZD and the rise of PHI_SMP at the pins. By hand the buffers take 0.25 to 0.39 ns
+       of a gap at the gates by the 10 and 90 % rule (1.0 ns at the pins gave 0.61 to 0.75 ns), so the
+       gap becomes -0.19 to -0.05 ns, an overlap at every point.
+     - None needed. signoff measured -0.214 to -0.046 ns.
+     - ``no_nonoverlap`` against ``spec:nonoverlap``, caught on the schematic item at 15 points.

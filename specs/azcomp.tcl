@@ -112,3 +112,11 @@ choose buffer_pmos_ratio 2 1
 choose clock_wiring 10 fF
 choose reset_stages 3 1
 choose reset_length 1 um
+
+# Predicted delay and supply current
+# benches/tran.sp measures the delay row at 1 mV
+choose delay_input 1 mV
+# edge of the phase pins, pin_edge in benches/phasegen.sp
+choose pin_edge 300 ps
+# PHI_SMP to STROBE at the pins, which benches/phasegen.sp starts 14.30 and 18.95 ns into each period
+choose integration_time 4.65 ns

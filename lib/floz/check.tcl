@@ -26,7 +26,9 @@ namespace eval floz::check {
         caz_drawn_pf      caps         caz_pf          {$x}
         edge_ns           clkbuf       edge_ns         {$x}
         clkbuf_current_ua clkbuf       idd_ua          {$x}
-        alpha             azcomp_cycle alpha_measured  {$x}
+        alpha             tran         alpha_measured  {$x}
+        delay_ns          tran         delay_ns        {$x}
+        idd_ua            tran         idd_ua          {$x}
     }
 
     # latch offset sigma from this many mismatch samples, seeds 1 and up
@@ -54,6 +56,30 @@ proc floz::check::compare {name predicted simulated {limit ""}} {
     }
     set error [expr {($predicted - $simulated) / double($simulated)}]
     return [list $error [expr {abs($error) <= $limit}]]
+}
+
+# Predicted against simulated, one row each: name, bench, predicted, simulated, error, pass, unit.
+# ROWS hold the predicted figure, the bench, its figure and the conversion of $x to the predicted unit;
+# SIMULATED holds each bench's figures under its name, because benches share figure names (idd_ua).
+proc floz::check::judge {rows predicted simulated} {
+    set result {}
+    foreach {name bench figure conversion} $rows {
+        if {![dict exists $predicted figures $name]} {
+            floz::fail "build/azcomp/predicted.tcl: no figure $name"
+        }
+        if {![dict exists $simulated $bench $figure]} {
+            floz::fail "bench $bench printed no $figure"
+        }
+        set x [dict get $simulated $bench $figure]
+        if {![string is double -strict $x]} {
+            floz::fail "bench $bench: $figure is no number ('$x')"
+        }
+        set entry [dict get $predicted figures $name]
+        set value [expr $conversion]
+        lassign [compare $name [dict get $entry value] $value] error pass
+        lappend result [list $name $bench [dict get $entry value] $value $error $pass [dict get $entry unit]]
+    }
+    return $result
 }
 
 # Node of a subcircuit net in the bench
@@ -117,9 +143,29 @@ proc floz::check::deck {body cell} {
     return "$title\n[floz::ngspice::header tt 27].param vdd=3.3\n.include $cell\n$rest\n"
 }
 
+# A bench's relative .include lines name files in benches/, where signoff looks for them too
+proc floz::check::resolve_includes {body bench} {
+    set lines {}
+    foreach line [split $body \n] {
+        if {[regexp -nocase {^\s*\.include\s+(\S+)\s*$} $line -> name]} {
+            set name [string trim $name {"'}]
+            if {[file pathtype $name] eq "relative"} {
+                set path [floz::path benches $name]
+                if {![file isfile $path]} {
+                    floz::fail "benches/$bench.sp: .include $name: no such file in benches/"
+                }
+                set line ".include $path"
+            }
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]
+}
+
 # A cell bench with the models, a mismatch seed and every generated cell
-proc floz::check::cell_deck {body seed} {
+proc floz::check::cell_deck {body seed {bench bench}} {
     variable cells
+    set body [resolve_includes $body $bench]
     set title [lindex [split $body "\n"] 0]
     set rest [join [lrange [split $body "\n"] 1 end] "\n"]
     set mismatch [expr {$seed > 0}]
@@ -131,37 +177,40 @@ proc floz::check::cell_deck {body seed} {
     return "$title\n$header.param vdd=3.3\n$includes$rest\n"
 }
 
-# Cell benches at tt and 27 C, and the latch offset over its mismatch samples
+# Cell benches at tt and 27 C, each bench's figures under its name, and the latch offset over its
+# mismatch samples
 proc floz::check::simulate_cells {} {
     variable samples
-    set runs {}
-    set folder [floz::path build run check]
-    foreach {bench expect} {
+    set benches {
         latch {latch_tau_ps}
         switches {ron_input_ohm ron_feedback_ohm}
         caps {caz_pf}
         clkbuf {edge_ns idd_ua}
-        azcomp_cycle {alpha_measured}
-    } {
+        tran {delay_ns idd_ua alpha_measured}
+    }
+    set runs {}
+    set folder [floz::path build run check]
+    dict for {bench expect} $benches {
         set body [floz::read_file [floz::path benches $bench.sp]]
-        lappend runs [list [cell_deck $body 0] [file join $folder $bench] $expect]
+        lappend runs [list [cell_deck $body 0 $bench] [file join $folder $bench] $expect]
     }
     set body [floz::read_file [floz::path benches latch.sp]]
     for {set seed 1} {$seed <= $samples} {incr seed} {
-        lappend runs [list [cell_deck $body $seed] [file join $folder latch_$seed] latch_offset_mv]
+        lappend runs [list [cell_deck $body $seed latch] [file join $folder latch_$seed] latch_offset_mv]
     }
+    set names [dict keys $benches]
     set figures [dict create]
     set offsets {}
     set index 0
     foreach result [floz::ngspice::run_many $runs [floz::gmid::cpu_count]] {
-        if {$index < 5} {
-            set figures [dict merge $figures [dict get $result figures]]
+        if {$index < [llength $names]} {
+            dict set figures [lindex $names $index] [dict get $result figures]
         } else {
             lappend offsets [dict get $result figures latch_offset_mv]
         }
         incr index
     }
-    dict set figures latch_sigma_sim [sigma $offsets]
+    dict set figures latch latch_sigma_sim [sigma $offsets]
     return $figures
 }
 
@@ -269,23 +318,18 @@ proc floz::check::run {spec_path} {
 
     puts "\nfloz check $spec_path: floz_preamp at tt, 27 C, schematic"
     puts [format "%-12s %12s %12s %9s  %s" figure predicted simulated error verdict]
+    # the preamplifier's benches print names of their own, so one dict serves each of them
+    set benches [dict create]
     foreach {name bench figure conversion} $judged {
-        if {![dict exists $predicted figures $name]} {
-            floz::fail "build/azcomp/predicted.tcl: no figure $name"
-        }
-        set entry [dict get $predicted figures $name]
-        if {![dict exists $simulated $figure]} {
-            floz::fail "bench $bench printed no $figure"
-        }
-        set x [dict get $simulated $figure]
-        set value [expr $conversion]
-        lassign [compare $name [dict get $entry value] $value] error pass
-        set verdict [expr {$pass ? "ok" : "OFF"}]
+        dict set benches $bench $simulated
+    }
+    foreach row [judge $judged $predicted $benches] {
+        lassign $row name bench value simulated_value error pass unit
         if {!$pass} {
             lappend misses $name
         }
-        puts [format "%-12s %12.4g %12.4g %8.1f%%  %s (%s)" $name [dict get $entry value] $value \
-            [expr {100 * $error}] $verdict [dict get $entry unit]]
+        puts [format "%-12s %12.4g %12.4g %8.1f%%  %s (%s)" $name $value $simulated_value \
+            [expr {100 * $error}] [expr {$pass ? "ok" : "OFF"}] $unit]
     }
     set settle [dict get $predicted figures settle_ns value]
     set measured [dict get $simulated az_settle_ns]
@@ -307,22 +351,13 @@ proc floz::check::run {spec_path} {
     puts [format "%-17s %-13s %12s %12s %9s  %s" figure bench predicted simulated error verdict]
     set rows $cell_judged
     lappend rows latch_sigma_mv latch latch_sigma_sim {$x}
-    foreach {name bench figure conversion} $rows {
-        if {![dict exists $predicted figures $name]} {
-            floz::fail "build/azcomp/predicted.tcl: no figure $name"
-        }
-        if {![dict exists $cell_figures $figure]} {
-            floz::fail "bench $bench printed no $figure"
-        }
-        set entry [dict get $predicted figures $name]
-        set x [dict get $cell_figures $figure]
-        set value [expr $conversion]
-        lassign [compare $name [dict get $entry value] $value] error pass
+    foreach row [judge $rows $predicted $cell_figures] {
+        lassign $row name bench value simulated_value error pass unit
         if {!$pass} {
             lappend misses $name
         }
-        puts [format "%-17s %-13s %12.4g %12.4g %8.1f%%  %s (%s)" $name $bench [dict get $entry value] $value \
-            [expr {100 * $error}] [expr {$pass ? "ok" : "OFF"}] [dict get $entry unit]]
+        puts [format "%-17s %-13s %12.4g %12.4g %8.1f%%  %s (%s)" $name $bench $value $simulated_value \
+            [expr {100 * $error}] [expr {$pass ? "ok" : "OFF"}] $unit]
     }
 
     # bands from the accuracy that the tt tables reach; the tables must still reach it here

@@ -16,6 +16,7 @@ namespace eval floz::size {
         az_time s settle_constants 1 input_switch_share 1 switch_pmos_ratio 1 vcmi_low V vcmi_high V
         caz_units 1 mim_least_side um mim_most_side um preamp_ugf_least Hz
         edge_time s fanout 1 buffer_pmos_ratio 1 clock_wiring fF reset_stages 1 reset_length um
+        delay_input V pin_edge s integration_time s
     }
 }
 
@@ -348,9 +349,10 @@ proc floz::size::run {spec_path} {
         lappend files [floz::path build cells $name.spice] [floz::netlist::cell $name $cell $source]
     }
     lappend files [floz::path build cells floz_azcomp.spice] [floz::netlist::top $source]
-    set prediction [floz::predict::text $design $figures $source $cells]
+    set predicted [dict merge $cells [dict create floz_azcomp [floz::predict::azcomp $spec $design $figures $cells]]]
+    set prediction [floz::predict::text $design $figures $source $predicted]
     floz::write_atomic_all [list [floz::path build azcomp predicted.tcl] $prediction {*}$files]
-    puts [floz::predict::summary $design $figures $cells]
+    puts [floz::predict::summary $design $figures $predicted]
     return [list $design $figures]
 }
 

@@ -3,7 +3,7 @@ namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
 set top [file dirname [file dirname $here]]
-foreach part {util check} {
+foreach part {util ngspice check} {
     source [file join $top lib floz $part.tcl]
 }
 
@@ -94,5 +94,112 @@ test sigma-none {no value cannot give a sigma} -body {
 test sigma-garbled {a value that is no number fails} -body {
     failure {floz::check::sigma {1 2 x}}
 } -result {FLOZ {a sigma of values that are no numbers ('x')}}
+
+# The comparator's rows against the tran bench, as floz check judges them
+proc row {name} {
+    foreach {predicted bench figure conversion} $floz::check::cell_judged {
+        if {$predicted eq $name} {
+            return [list $predicted $bench $figure $conversion]
+        }
+    }
+    error "no row $name"
+}
+
+proc prediction {name value unit} {
+    return [dict create figures [dict create $name [dict create value $value unit $unit about ""]]]
+}
+
+proc judged {name predicted simulated} {
+    lassign [row $name] - bench figure
+    set result [floz::check::judge [row $name] [prediction $name $predicted -] [dict create $bench [dict create $figure $simulated]]]
+    lassign [lindex $result 0] - bench - - error pass
+    return [list $bench [format %.4f $error] $pass]
+}
+
+test delay-within-above {delay 24.9 % above the tran figure passes} -body {
+    judged delay_ns [expr {0.758 * 1.249}] 0.758
+} -result {tran 0.2490 1}
+
+test delay-outside-above {delay 25.1 % above the tran figure fails} -body {
+    judged delay_ns [expr {0.758 * 1.251}] 0.758
+} -result {tran 0.2510 0}
+
+test delay-within-below {delay 24.9 % below the tran figure passes} -body {
+    judged delay_ns [expr {0.758 * 0.751}] 0.758
+} -result {tran -0.2490 1}
+
+test delay-outside-below {delay 25.1 % below the tran figure fails} -body {
+    judged delay_ns [expr {0.758 * 0.749}] 0.758
+} -result {tran -0.2510 0}
+
+test current-within-above {current 24.9 % above the tran figure passes} -body {
+    judged idd_ua [expr {363.2 * 1.249}] 363.2
+} -result {tran 0.2490 1}
+
+test current-outside-above {current 25.1 % above the tran figure fails} -body {
+    judged idd_ua [expr {363.2 * 1.251}] 363.2
+} -result {tran 0.2510 0}
+
+test current-within-below {current 24.9 % below the tran figure passes} -body {
+    judged idd_ua [expr {363.2 * 0.751}] 363.2
+} -result {tran -0.2490 1}
+
+test current-outside-below {current 25.1 % below the tran figure fails} -body {
+    judged idd_ua [expr {363.2 * 0.749}] 363.2
+} -result {tran -0.2510 0}
+
+test alpha-from-tran {alpha is held to the tran bench} -body {
+    lrange [row alpha] 1 2
+} -result {tran alpha_measured}
+
+test shared-name {clkbuf and tran both print idd_ua, and each row reads its own bench's} -body {
+    set predicted [dict create figures [dict create \
+        clkbuf_current_ua {value 88.7 unit uA about ""} idd_ua {value 396.9 unit uA about ""}]]
+    set rows [concat [row clkbuf_current_ua] [row idd_ua]]
+    set simulated {clkbuf {edge_ns 0.25 idd_ua 80.9} tran {delay_ns 0.758 idd_ua 363.2}}
+    lmap row [floz::check::judge $rows $predicted $simulated] {lrange $row 1 3}
+} -result {{clkbuf 88.7 80.9} {tran 396.9 363.2}}
+
+test shared-name-reversed {the same with the benches in the other order} -body {
+    set predicted [dict create figures [dict create \
+        clkbuf_current_ua {value 88.7 unit uA about ""} idd_ua {value 396.9 unit uA about ""}]]
+    set rows [concat [row idd_ua] [row clkbuf_current_ua]]
+    set simulated {tran {delay_ns 0.758 idd_ua 363.2} clkbuf {edge_ns 0.25 idd_ua 80.9}}
+    lmap row [floz::check::judge $rows $predicted $simulated] {lrange $row 1 3}
+} -result {{tran 396.9 363.2} {clkbuf 88.7 80.9}}
+
+# Missing and garbled tran figures
+test tran-no-delay {tran figures without delay_ns fail} -body {
+    failure {floz::check::judge [row delay_ns] [prediction delay_ns 0.778 ns] {tran {idd_ua 363.2 alpha_measured 0.819}}}
+} -result {FLOZ {bench tran printed no delay_ns}}
+
+test tran-garbled-delay {a delay_ns that is no number fails} -body {
+    failure {floz::check::judge [row delay_ns] [prediction delay_ns 0.778 ns] {tran {delay_ns 0.7x}}}
+} -result {FLOZ {bench tran: delay_ns is no number ('0.7x')}}
+
+test prediction-no-current {a predicted.tcl without idd_ua fails} -body {
+    failure {floz::check::judge [row idd_ua] [prediction delay_ns 0.778 ns] {tran {idd_ua 363.2}}}
+} -result {FLOZ {build/azcomp/predicted.tcl: no figure idd_ua}}
+
+test tran-run-no-delay {a tran run that prints no delay_ns fails as floz check runs it} -body {
+    set deck [floz::read_file [file join $top tests cases check_tran_no_delay.sp]]
+    set folder [file join [temporaryDirectory] check_tran]
+    failure {floz::ngspice::run_many [list [list $deck $folder {delay_ns idd_ua alpha_measured}]] 1}
+} -cleanup {
+    file delete -force $folder
+} -match glob -result {FLOZ {*check_tran/run.log: expected figures not printed: delay_ns}}
+
+# Relative includes of a bench
+test include-relative {a relative include names the file in benches/} -body {
+    floz::check::resolve_includes "title\n.include phasegen.sp\nr1 a 0 1k" tran
+} -result "title\n.include [file join $top benches phasegen.sp]\nr1 a 0 1k"
+
+test include-absolute {an absolute include stays as it is} -body {
+    floz::check::resolve_includes "title\n.include /nokit/models.spice" tran
+} -result "title\n.include /nokit/models.spice"
+
+test include-missing {a relative include that benches/ lacks fails} -body {
+    failure {floz::check::resolve_includes "title\n.include phasegen_missing.sp" tran}
+} -result {FLOZ {benches/tran.sp: .include phasegen_missing.sp: no such file in benches/}}
 
 cleanupTests
