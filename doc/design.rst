@@ -22,8 +22,8 @@ pulse at the rising edge of PHI_AZ (RESET) closes a gate between g+ and g-, so t
 after a full-scale compare starts with no difference between them.
 
 op rises with g+, g+ follows a+ and a+ follows INP in compare, and the latch's INP input is op. OUTP is
-therefore high exactly when INP minus INN is above the trip point. The six-cycle bench below checks
-this polarity at every corner.
+therefore high exactly when INP minus INN is above the trip point. The captured decisions of the tran
+bench check this polarity at every corner.
 
 Ports of floz_azcomp
 ~~~~~~~~~~~~~~~~~~~~
@@ -448,8 +448,8 @@ the residual of ``az_recovery`` rose from 124 uV to 302 uV at tt and 125 C. PHI_
 after PHI_AZ.
 
 The edges below are those of period 1 of ``benches/tran.sp`` at tt and 27 C on the schematic, at half
-the supply and from the start of the period, printed by ``signoff sim signoff/azcomp.toml tran
---schematic`` on the tree of commit {COMMIT}. The switch gates are the outputs of ``floz_clkbuf``. The
+the supply and from the start of the period, printed in the signoff run of the CI run on commit
+155a0d2. The switch gates are the outputs of ``floz_clkbuf``. The
 true line of each phase drives the nfet gates and the complement the pfet gates, which fall and rise
 the other way.
 
@@ -539,8 +539,7 @@ The rows ``delay``, ``current`` and ``nonoverlap`` are held on the schematic of 
 five corners and three temperatures, as signoff's schematic items of those rows. The rows themselves
 stay open, because the block has no layout yet. The same deck at a 5 V supply gives the stretch rows
 ``delay_5v``, ``current_5v`` and ``nonoverlap_5v``. Every decision was right at every point, at both
-supplies. The figures come from ``signoff sim signoff/azcomp.toml tran --schematic`` on the tree of
-commit {COMMIT}.
+supplies. The figures come from the signoff run of the CI run on commit 155a0d2.
 
 .. list-table::
    :header-rows: 1
@@ -598,7 +597,7 @@ at every corner and temperature and prints them, but they gate nothing until the
 ``floz:cell`` rows of ``signoff/pending`` name those that are not met. Each limit comes from the budget
 under "The comparator".
 
-The table gives every stretch row of the cells from the signoff run on the tree of commit {COMMIT}, on
+The table gives every stretch row of the cells from the signoff run of the CI run on commit 155a0d2, on
 the schematic at the five corners and three temperatures. ``latch_offset`` is the sigma of 40 mismatch
 samples at tt and 27 C only. The rows of the top, ``az_recovery`` to ``az_order``, take their figures
 from ``benches/tran.sp``.
@@ -1040,7 +1039,7 @@ the preamplifier it runs ``preamp_loop``, ``preamp_step``, ``preamp_noise`` and 
 of every device. For the other cells it runs ``latch``, ``switches``, ``caps``, ``clkbuf`` and
 ``tran`` once each, and the latch bench again with 40 mismatch samples (seeds 1 to 40). A figure
 more than 25 % off, or a device outside its bands, fails with "prediction off". The figures below come
-from the run of ``floz check`` in the CI run on commit {COMMIT}.
+from the run of ``floz check`` in the CI run on commit 155a0d2.
 
 .. list-table::
    :header-rows: 1
@@ -1519,19 +1518,21 @@ typical one.
 Run time
 ~~~~~~~~
 
-We ran ``.ci/run`` on a fresh clone of commit 8a0fd83, with an empty HOME and pinned to two cores
-(``taskset -c 0,1``). It passed with 569 tests passed and none failed, and ``make test`` took 1653 s.
-The cold build of the tables took 232 s, ``floz size`` 9 s, the Tcl tests 158 s, the Python checks
-69 s and ``floz check`` 131 s, of which the 40 latch samples take most. The whole ``signoff run`` took
-1051 s. Inside it, the spec check took 614 s, drc 10 s, pex 14 s, lvs 3 s, and the faults check 435 s,
-most of it for the ss-table fault, which runs ``floz check`` on a clean and on a patched copy. Its
-figures equal those of the signoff run on 8 cores that the tables above come from.
+We ran ``.ci/run`` on a fresh clone of commit 155a0d2, with an empty HOME and pinned to two cores
+(``taskset -c 0,1``). It passed with 664 tests passed and none failed, and ``make test`` took 1561 s.
+The cold build of the tables took 187 s, ``floz size`` 10 s, the Python checks 93 s and ``floz check``
+120 s, of which the 40 latch samples take most. The whole ``signoff run`` took 957 s. Inside it, the
+spec check took 510 s, drc 9 s, pex 22 s, lvs 12 s, and the faults check 446 s. The ss-table fault
+runs ``floz check`` on a clean and on a patched copy, the non-overlap fault runs the tran bench at 15
+points, and ``tail_half_ugf`` rebuilds and extracts the layout and runs ``preamp_loop`` at 15 points.
+``tail_half`` runs nothing, because its row already fails without it. The figures of this run equal
+those of the ``signoff sim`` runs that the tables above come from.
 
 One run of each bench at tt and 27 C, with one ngspice thread, took about 5.5 s for ``preamp_loop``,
 17 s for ``preamp_step`` and 6 s for ``preamp_cm`` on the extracted netlist, and on the schematic 7 s
-for ``latch``, 12 s for ``azcomp_cycle``, 5 s for ``clkbuf``, 2.6 s for ``switches`` and 1.9 s for
-``caps``, all through ``signoff sim``. The spec check's runs add up to about 1140 core-seconds, of which
-the latch's 40 mismatch samples take 280. The plan budgets 5400 core-seconds for the whole comparator,
-and the whole CI run took 3306 core-seconds, 28 minutes of the 45 that the plan allows on two cores.
-The offset, noise, kick and tran benches are still to come, and the offset rows alone are budgeted at
-1800 core-seconds.
+for ``latch``, 5 s for ``clkbuf``, 2.6 s for ``switches``, 1.9 s for ``caps`` and 8.4 s for ``tran``.
+The tran figure is from the deck run alone on one core. With a 30 ps step it took 12 s. The tran
+bench took the place of the six-cycle bench (12 s), and runs at 3.3 V and 5 V, 30 runs in all, against
+the plan's target of 5 s for each. The whole CI run took 3122 core-seconds, 26 minutes of the 45 that
+the plan allows on two cores. The offset, noise and kick benches are still to come, and the offset
+rows alone are budgeted at 1800 core-seconds.

@@ -342,5 +342,5 @@ These came from ``benches/tran.sp`` and the planted faults while the phase gener
        fall of PHI_AZD and the rise of PHI_SMP at the pins. By hand the buffers take 0.25 to 0.39 ns
        of a gap at the gates by the 10 and 90 % rule (1.0 ns at the pins gave 0.61 to 0.75 ns), so the
        gap becomes -0.19 to -0.05 ns, an overlap at every point.
-     - None needed. signoff measured -0.214 to -0.046 ns.
+     - None needed. The faults check of the CI run on commit 155a0d2 measured -0.213 to -0.045 ns.
      - ``no_nonoverlap`` against ``spec:nonoverlap``, caught on the schematic item at 15 points.

@@ -186,29 +186,30 @@ proc floz::predict::drive {kind length width vgs vds {vsb 0.0}} {
     return $current
 }
 
-# Off-state cdd and drain junction at half the supply of devices with a drain on a node
-proc floz::predict::drains {design names vdd} {
+# One capacitance of the table (cdd, cgd) summed over devices that are off with half the supply on
+# their drains; with JUNCTION, their drain junctions too
+proc floz::predict::off_capacitance {design names vdd key {junction 0}} {
     set total 0.0
     foreach name $names {
         set device [dict get $design devices $name]
         set width [expr {[dict get $device w] * [dict get $device m]}]
         set point [floz::gmid::point [kind $device] $floz::size::corner [dict get $device l] [expr {$vdd / 2.0}] 0 0]
-        set total [expr {$total + $width * [dict get $point cdd] \
-            + [floz::size::drain_junction $device [expr {$vdd / 2.0}]]}]
+        set total [expr {$total + $width * [dict get $point $key]}]
+        if {$junction} {
+            set total [expr {$total + [floz::size::drain_junction $device [expr {$vdd / 2.0}]]}]
+        }
     }
     return $total
 }
 
+# Off-state cdd and drain junction of devices with a drain on a node
+proc floz::predict::drains {design names vdd} {
+    return [off_capacitance $design $names $vdd cdd 1]
+}
+
 # Gate-drain capacitance of the driving devices, which carries the input's edge onto the output
 proc floz::predict::overlap {design names vdd} {
-    set total 0.0
-    foreach name $names {
-        set device [dict get $design devices $name]
-        set width [expr {[dict get $device w] * [dict get $device m]}]
-        set point [floz::gmid::point [kind $device] $floz::size::corner [dict get $device l] [expr {$vdd / 2.0}] 0 0]
-        set total [expr {$total + $width * [dict get $point cgd]}]
-    }
-    return $total
+    return [off_capacitance $design $names $vdd cgd]
 }
 
 # Capacitance of a logic node: the gates it drives, the drains on it and any wiring
