@@ -444,7 +444,8 @@ before the input gates start to open, which the stretch row ``az_order`` holds a
 
 A first generator delayed PHI_AZD by ``gap_order`` on both edges. The auto-zero after a full-scale
 compare then started with a+ and a- floating for 0.5 ns while the RESET pulse equalized g+ and g-, and
-the residual of ``az_recovery`` rose from 124 uV to 302 uV at tt and 125 C. PHI_AZD now rises one gate
+the residual of ``az_recovery`` rose from 124 uV to 302 uV at tt and 125 C, in two ``signoff sim
+signoff/azcomp.toml tran --schematic`` probes outside CI, one for each generator. PHI_AZD now rises one gate
 after PHI_AZ.
 
 The edges below are those of period 1 of ``benches/tran.sp`` at tt and 27 C on the schematic, at half
@@ -583,7 +584,8 @@ current is 16 % higher.
 The gain from the input to the latch at the strobe is 70.8 at tt and 27 C and 45.3 at sf and 125 C.
 The latch was sized for alpha times the preamplifier's least gain at strobe, 0.842 times 49.6, taken by
 ``preamp_step`` 6.25 ns into compare. The generator's strobe comes 4.65 ns after PHI_SMP instead, and
-``preamp_step`` gives 62.8 at sf and 125 C on the schematic against 55.1 (45.3 over alpha 0.822) in the
+``preamp_step`` gives 62.8 at sf and 125 C on the schematic (``signoff sim signoff/azcomp.toml
+preamp_step --schematic --corner sf --at temp=125``, run outside CI on 155a0d2's cells) against 55.1 (45.3 over alpha 0.822) in the
 comparator. If the extracted preamplifier loses the same 12 %, the latch's offset referred to the input
 is about 17 % above its share in the budget. The offset bench will show it.
 

@@ -309,7 +309,8 @@ These came from ``benches/tran.sp`` and the planted faults while the phase gener
      - medium
      - The first generator delayed PHI_AZD by its gap on both edges. The auto-zero after a full-scale
        compare then began with a+ and a- floating for 0.5 ns while RESET equalized g+ and g-, and the
-       residual of ``az_recovery`` rose from 124 uV to 302 uV at tt and 125 C.
+       residual of ``az_recovery`` rose from 124 uV to 302 uV at tt and 125 C (two ``signoff sim``
+       probes of the tran bench outside CI).
      - PHI_AZD rises one gate after PHI_AZ and keeps its gap only on the falling edge.
      - The ``az_recovery`` row.
    * - G2
@@ -318,15 +319,18 @@ These came from ``benches/tran.sp`` and the planted faults while the phase gener
        1/sqrt(2) and 1/2, so the signal at the latch falls as much and regeneration takes
        tau ln(sqrt(2)) to tau ln(2) longer. With tau of 51 ps at tt and 27 C and 68 ps at ss and 125 C,
        that is 18 to 47 ps against a delay row with 5 ns of margin, so the row cannot catch it.
-       ``preamp_step`` on the patched schematic gave a gain at strobe of 59.5 against 97.2 at tt and
-       27 C. The delay moved by -24 to +17 ps over the 15 points, less than the estimate, because at
-       60 to 80 mV the latch's delay is mostly its fixed part. Its sign was not traced.
+       ``signoff sim`` of ``preamp_step`` and ``preamp_loop`` on a patched copy, outside CI, gave a
+       gain at strobe of 59.5 against 97.2 at tt and 27 C. In a faults run of signoff outside CI the
+       delay on the schematic moved by -24 to +17 ps over the 15 points, less than the estimate. We
+       take it that at 60 to 80 mV the latch's delay is mostly its fixed part, but neither that nor
+       the sign of the change was checked.
      - None to the design, which is not slowed to catch a fault. The patch also takes the auto-zero
        loop's unity-gain frequency to 89.5 MHz at sf and 125 C on the schematic, against 101 MHz, and
        the preamplifier's headroom to 0.076 V at fs and -40 C, against 0.1 V.
      - ``tail_half`` against ``spec:delay``, a listed miss under ``azcomp:faults:tail_half``, and
        ``tail_half_ugf`` against ``spec:preamp_ugf`` with the layout rebuilt from the patched netlist,
-       which a faults run caught at 87.4 MHz (sf, 125 C, extracted, 5 of 15 points below 101 MHz).
+       which the faults check of the CI run on commit 155a0d2 caught at 87.4 MHz (sf, 125 C,
+       extracted, 5 of 15 points below 101 MHz).
    * - G3
      - medium
      - The generator's strobe comes 4.65 ns after PHI_SMP at the pins, while ``preamp_gain_strobe``
