@@ -589,6 +589,102 @@ preamp_step --schematic --corner sf --at temp=125``, run outside CI on 155a0d2's
 comparator. If the extracted preamplifier loses the same 12 %, the latch's offset referred to the input
 is about 17 % above its share in the budget. The offset bench will show it.
 
+Residual offset
+---------------
+
+Auto-zero stores the preamplifier's own offset on Caz, so what is left at the input is the latch's
+offset divided by alpha and the gain at strobe, and the mismatch of the charge that the feedback
+gates leave on g+ and g- as PHI_AZ falls. ``benches/offset.sp`` finds the trip point of one mismatch
+sample by bisection over whole periods with the phase generator. Each step starts from the operating
+point in auto-zero, runs slots 0 to 3 of one period and reads OUTP - OUTN 3 ns into slot 3, about
+2.6 ns after STROBE at the pin. Ten steps between -8 mV and +8 mV leave a final interval of
+15.6 uV, and the figure ``offset_mv`` is its middle, so it lies within 7.8 uV of the trip point.
+INP stands an altered difference above INN, so the netlist is read once and the mismatch sample is
+held through the search. The bench still reads XMI1's threshold shift at the first and last steps and
+withholds the figure if they differ, and it withholds it as well if a step ends undecided. A trip
+point beyond +-8 mV reads as the range end and sets ``offset_at_range_end``. One such sample among
+40 gives a 3 sigma of at least 3.8 mV, so it fails the row by itself.
+
+The search had first used ``alterparam`` and ``reset`` at every step and read the outputs 0.5 ns
+before STROBE falls. Altering the source and reading 3 ns into slot 3 gave the same trip points for
+seeds 3 and 5 at tt and 27 C, in runs outside CI, and took 7.5 and 10.3 s against 11.3 and 11.6 s on
+a loaded machine. The decision at 1 mV takes at most 1.01 ns (ss, 125 C, tran bench), and by hand an
+input 1 uV from the trip point adds only about half a nanosecond of regeneration.
+
+The prediction adds the latch's sigma from the mismatch tables, divided by alpha and the predicted gain
+at strobe (98 uV at tt), and the injection of the feedback gates. Half of each gate device's channel
+charge goes to g+ or g-, its threshold sigma from the table moves that charge, and the two sides add
+in power over Caz (161 uV). ``floz check`` prints 188 uV against the sigma of the offset_typical
+samples of the last signoff run, read from its ``values.csv``, and does not judge it.
+
+Noise
+-----
+
+``benches/noise.sp`` holds floz_azcomp static with its phase pins at DC and takes the noise in two
+parts that add in power.
+
+1. In auto-zero the loop of each half samples its noise onto the gate node. A B-source forms the
+   gate difference over alpha less the difference of the outer plates, which is the stored charge
+   over Caz referred to the input, and ``.noise`` integrates it from 1 MHz to 100 GHz
+   (``sampled_uv``).
+2. In compare the preamplifier integrates its own noise and that of the input gates until the strobe.
+   The gates float in this state, so noiseless 1 nS sources tie each gate to the output of its own
+   half for the operating point. They are open above a few hundred Hz. ``.noise`` gives the density
+   at op - om, which is referred to the gates through the preamplifier's gain and then to the input
+   through alpha, and weighted by sinc^2(pi f T) for the integration time T from PHI_SMP to STROBE
+   (4.65 ns). Referred through the input gates' RC as well, the density would rise as f^2 above that
+   pole and the integral would grow with its upper frequency (``compare_uv``).
+
+alpha (``alpha_charge``) is the charge divider Caz/(Caz + Cgate). An AC run in compare gives it with
+the outputs held by 1 uF, because in compare the off feedback gates otherwise add the Miller
+capacitance of the preamplifier's gain. The lower limit of 1 MHz leaves in some of the flicker noise
+that auto-zero at 40 MHz removes, so the figure errs high. The latch's own noise is not simulated. A
+latch noise of even 1 mV rms at its input would add 18 uV at the comparator's input (alpha times the
+gain to the latch is 57 at tt), under 2 % of the row in power.
+
+``vn_mv`` is the rms of a trnoise source at the input that would carry the same noise. The static case
+of ``noise_static`` runs the compare state for 300 ns with such a source of rms vn and a step of
+0.5 ns, and compares the rms of the gate difference with the rms that the gain from ``.noise`` gives
+for the source's power density, 2 NT NA^2 sinc^4(pi f NT). ngspice interpolates trnoise linearly, so
+its time-averaged rms is 0.816 NA, and the density carries the sinc^4 for that. trnoise does not
+repeat between runs, so the ratio moves by a few percent from run to run, and the rms taken on the
+transient's own time points reads about 3 % high.
+
+The kit's fully-on ``nfet_g5v0d10v5`` reads low in ``.noise``. ``tests/py/test_noise_switches.py``
+runs the bench once at tt and 27 C with every gate of ``floz_switches`` replaced by a noisy resistor
+of its on-resistance at the bench's operating point (313 Ohm for the input gates and 351 Ohm for the
+feedback gates, from the devices' gds). Its sampled part came within 3 % of the kit's, because the
+switches carry about a quarter of the sampled power.
+
+Kickback
+--------
+
+``benches/kick.sp`` feeds each input from its source through 10 kOhm with 1 pF at the pin. INN stays
+at mid-supply and INP moves through +1 mV, -1 mV, +100 mV and -100 mV, each held until the pin has
+reached its periodic state, and the bench takes the peak of pin minus source at either pin over the
+last period of each. The bench runs without mismatch, where the trip point lies 23 uV from zero (the
+offset bench with mismatch off at tt and 27 C, a run outside CI), so +-1 mV is 1 mV from the trip
+point. Each pin is held at its source for 1 ns after each change of the input, so that the step's own
+RC settling does not reach the measured periods. Without that hold, the stand-in of
+``tests/py/test_kick_bench.py`` with no kick at all read 1.35 mV at -100 mV.
+
+The schematic misses the row by far. At tt, 27 C the kick is 37 mV at +1 mV and 42 mV at -1 mV, both
+on INN, in ``signoff sim signoff/azcomp.toml kick --schematic --corner tt`` on the tree of this change.
+The waveform shows two causes, each of the size a hand estimate gives.
+
+1. When PHI_AZD falls, the four input gates on INN (15 um nfet and 30 um pfet each, L 0.5 um) release
+   their channel charge, and their overlaps couple the phase edges. About 25 to 35 fC on the 1 pF pin
+   gives +25 to +34 mV.
+2. When the StrongARM fires, its input pair pulls the preamplifier's outputs down in common mode, by
+   about 250 mV at tt and 27 C. When PHI_AZ closes the feedback gates at the start of the next
+   auto-zero, g+ and g- follow the outputs down by about 60 mV, and both capacitors take that
+   charge from INN, whose pin falls by 30 to 40 mV.
+
+The first-cut budget counted 2 fC of switch charge. Meeting 5 mV needs both causes cut by about ten
+times: smaller input gates or gates with half-size dummies to absorb their charge, and a latch whose
+kick does not reach the preamplifier's outputs, or an output common mode that recovers before
+auto-zero. This is left to a later change, and the row stays pending with its figures.
+
 Rows of the cells
 -----------------
 
@@ -1083,10 +1179,18 @@ The simulated alpha in this table is Caz/(Caz + Cin + wiring) with the simulated
 Caz and wiring. The settling is not predicted within 25 %. The linear estimate of 4.9 ns is a bound, and
 the bench reads 1.3 ns, because the charge shared at the switch closure leaves far less error than the
 saturated output swing that the threshold is set from. ``floz check`` holds the bench to the bound.
-The noise budget figure at 125 C is printed but not simulated, since the noise bench of the comparator
-does not exist yet.
+The noise budget figure at 125 C is printed but not simulated. The comparator's noise at tt and 27 C
+is judged in the table of the other cells below, against ``benches/noise.sp``.
 
-The other cells are held to their own benches in the same run.
+The other cells are held to their own benches in the same run, and the comparator's noise to
+``benches/noise.sp``. The prediction of the noise takes the sampled part as 2 kT (Caz + Cin +
+wiring)/Caz^2 times the preamplifier's excess factor (its white input density over 8kT/gm1, 1.15 at
+tt), and the compare part as the white density at the input (the preamplifier's over alpha^2 and
+both input gates at their worst on-resistance) over twice the integration time. The parts are
+printed beside the total and not judged. The predicted offset sigma is printed against the sigma of
+the last signoff run's offset_typical samples, which its ``values.csv`` holds as the mean less and
+plus three sigma, and is not judged either (see "Residual offset"). ``make test`` therefore runs
+``floz check`` after the sign-off.
 
 .. list-table::
    :header-rows: 1

@@ -63,8 +63,9 @@ Findings of the design review
      - ``floz size`` lowers the pair's gm/ID, and then raises Caz, until alpha is at least 0.7, with Cin
        from the table's cgg and the Miller part of cgd. It gives alpha 0.84 at Caz 1 pF for the pair at
        L 0.5 um and gm/ID 17 (``doc/design.rst``, "Sizing").
-     - ``floz check``, which holds Cin and alpha to the simulated operating point. The noise row and its
-       second simulation with resistive switches are not built yet, pending ``azcomp:spec:noise``.
+     - ``floz check``, which holds Cin and alpha to the simulated operating point. The noise row of
+       ``benches/noise.sp`` on the schematic, and its second simulation with resistive switches in
+       ``tests/py/test_noise_switches.py``.
    * - R7
      - high
      - A halved tail slows the decision by only about 0.1 ns, so the delay row would not catch the
@@ -80,13 +81,15 @@ Findings of the design review
        is 17 to 26 mV.
      - The binding row is at 1 mV from the trip point, and the large-input figure is the stretch row
        ``kickback_large``.
-     - Not built yet (kick bench), pending ``azcomp:spec:kickback``.
+     - ``benches/kick.sp`` at every corner, both signs. The schematic misses the row by far (H1 below),
+       pending ``azcomp:spec:kickback`` and ``azcomp:spec:kickback/schematic``.
    * - R9
      - medium
      - A one-point probit is biased by a systematic offset and needs hundreds of decisions.
      - The noise row is the rms of a trnoise source sized by .noise, held to .noise by
        ``noise_static``.
-     - Not built yet (noise bench), pending ``azcomp:spec:noise`` and ``azcomp:spec:noise_static``.
+     - ``benches/noise.sp`` at every corner (rows ``noise`` and ``noise_static``, on the schematic while
+       floz_azcomp has no layout). The clocked probit is not built.
    * - R10
      - medium
      - 3.3 V phases at a 5 V supply leave the input inverters' pfets on.
@@ -165,9 +168,10 @@ Case C1 of the second reading said that ``reset`` in an ngspice trip-point searc
 every step. It did not hold here. With the models loaded as signoff loads them, ngspice 45 gave the same
 drain current of a mismatched ``nfet_g5v0d10v5`` before and after ``alterparam`` and ``reset``, and a
 different one for another seed. ``tests/py/test_mismatch_reset.py`` runs that probe in every test run,
-so a change of ngspice's behaviour fails the tests. The offset bench will still print one latch
-device's threshold at its first and last search steps and fail the run if they differ, as the pending
-row ``azcomp:spec:offset`` says.
+so a change of ngspice's behaviour fails the tests. ``benches/offset.sp`` now alters the input source
+and never re-reads the netlist, and it still prints XMI1's threshold at its first and last steps and
+withholds the figure if they differ. ``tests/py/test_offset_bench.py`` re-reads the netlist at every
+step in a copy whose stand-in ties XMI1's threshold to the step, and expects the figure withheld.
 
 Findings of the engine work
 ---------------------------
@@ -204,10 +208,12 @@ tests or a rule in a pending reason.
        copies. Forty diode pairs at 10 uA and seed 7 gave 7.68 mV for w 4 m 4, as for w 4 alone
        (7.71 mV), against 3.85 mV for w 16 and 3.86 mV for w 4 mult 4, so a Monte Carlo run would show
        twice the physical offset of the input pair.
-     - The mismatch tables scale with 1/sqrt(L W M). The offset bench must give every finger its own
-       sample, which the pending row ``azcomp:spec:offset`` now says.
-     - ``tests/py/test_mismatch_multiplier.py`` repeats the probe in every test run. The offset bench is
-       not built yet, pending ``azcomp:spec:offset``.
+     - The mismatch tables scale with 1/sqrt(L W M). Only the preamplifier's input pair and its dummies
+       are written with m=4, and auto-zero removes that pair's offset, so the schematic overstates a
+       part that does not reach the residual offset. A probe with the pair split into four instances is
+       under H3. The extracted top will carry each finger as its own device.
+     - ``tests/py/test_mismatch_multiplier.py`` repeats the probe in every test run. The reason of
+       ``azcomp:spec:offset`` names the overstated pair.
    * - E3
      - medium
      - signoff starts ngspice with its own start-up file (``ngbehavior=hsa``, ``ng_nomodcheck``,
@@ -337,9 +343,9 @@ These came from ``benches/tran.sp`` and the planted faults while the phase gener
        and the latch's sizing take the gain 6.25 ns into compare. At sf and 125 C the schematic gives
        55.1 in the comparator against 62.8 in ``preamp_step``. If the extracted preamplifier loses the
        same 12 %, the latch's offset at the input is about 17 % above its share.
-     - None yet. The offset bench of the next work measures the whole offset.
-     - The ``gain_to_latch`` figure of ``benches/tran.sp``, and the offset rows, pending
-       ``azcomp:spec:offset``.
+     - None. ``benches/offset.sp`` measures the whole offset through the generator's own timing, and the
+       rows hold on the schematic with wide margin (``doc/design.rst``, "Residual offset").
+     - The ``gain_to_latch`` figure of ``benches/tran.sp``, and the offset rows on the schematic.
    * - G4
      - low
      - The planted non-overlap fault (``no_nonoverlap``) leaves two gate delays of 0.1 ns between the
@@ -348,3 +354,61 @@ These came from ``benches/tran.sp`` and the planted faults while the phase gener
        gap becomes -0.19 to -0.05 ns, an overlap at every point.
      - None needed. The faults check of the CI run on commit 155a0d2 measured -0.213 to -0.045 ns.
      - ``no_nonoverlap`` against ``spec:nonoverlap``, caught on the schematic item at 15 points.
+
+Findings of the offset, noise and kick work
+-------------------------------------------
+
+These came from the three new benches and the planted fault ``az_cap_tenth``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix, or reason for none
+     - covered by
+   * - H1
+     - high
+     - The kick at 1 mV from the trip point is 28 to 58 mV on INN against 5 mV. The four input gates
+       on INN release their channel charge as PHI_AZD falls (about +25 to +34 mV on the 1 pF pin), and
+       at the start of auto-zero g+ and g- follow the preamplifier's outputs, which the firing latch
+       has pulled down in common mode, so both capacitors draw that charge from INN (-30 to -40 mV). The
+       first-cut budget counted 2 fC of switch charge.
+     - None in this change. Both causes must be cut by about ten times: smaller input gates or
+       half-size dummies that absorb their charge, and a latch whose kick does not reach the
+       preamplifier's outputs or an output common mode that recovers before auto-zero.
+     - ``benches/kick.sp``, pending ``azcomp:spec:kickback/schematic`` with its figures.
+   * - H2
+     - medium
+     - The planted fault ``az_cap_tenth`` cuts each Caz to 0.100 pF. By hand the gate keeps about
+       0.2 pF (alpha 0.833 at 1 pF), so alpha falls to about 0.33. The latch's part of the sigma grows
+       from 98 to about 245 uV and the injection part tenfold, from 161 uV to 1.6 mV, so the sigma
+       becomes about 1.6 mV and abs(mean) + 3 sigma about 4.9 mV against 3 mV.
+     - None needed. A ``signoff sim`` of the offset bench outside CI on a patched copy read a sigma of
+       1.58 mV and abs(mean) + 3 sigma of 5.46 mV at tt, 27 C.
+     - ``az_cap_tenth`` against ``spec:offset_typical``, caught on its schematic item.
+   * - H3
+     - low
+     - The preamplifier's input pair is written m=4, which draws one mismatch sample for four fingers
+       (E2), so the schematic's offset sample overstates that pair. Auto-zero stores its offset, and
+       by hand only its offset over the loop gain of 431 (about 10 uV) is left.
+     - None to the cell. The pending reason of ``azcomp:spec:offset`` names it.
+     - A ``signoff sim`` probe outside CI at tt, 27 C with the pair and its dummies split into four
+       instances of m=1 each read a sigma of 0.177 mV and abs(mean) + 3 sigma of 0.569 mV, against
+       0.165 mV and 0.511 mV with m=4. The samples draw differently, and 40 samples spread a sigma by
+       about 11 %, so the two agree.
+   * - H4
+     - medium
+     - The first noise bench took the compare part from the density referred to INP, through the
+       input gates' RC as well. Above that pole the density rises as f^2 while sinc^2 falls as 1/f^2,
+       so the figure grew with the analysis' upper frequency (72.2, 74.6 and 79.8 uV at 1, 10 and
+       100 GHz at tt, 27 C). The bias elements that name inner nets also made a new node when the cell
+       lacked that net, and figures were still printed.
+     - The density is referred to the gates through the preamplifier's gain and then through alpha
+       (68.6 uV, flat with the upper frequency), on a grid of 200 points a decade. An AC run checks that
+       the gates and outputs respond as they must before any figure is printed.
+     - ``tests/py/test_noise_bench.py``, whose stand-in holds each part to a closed form and removes a
+       gate or output net in turn.
+

@@ -29,7 +29,18 @@ namespace eval floz::check {
         alpha             tran         alpha_measured  {$x}
         delay_ns          tran         delay_ns        {$x}
         idd_ua            tran         idd_ua          {$x}
+        noise_uv          noise        vn_mv           {$x * 1000.0}
     }
+
+    # the parts of the noise, printed beside the judged figures
+    variable cell_printed {
+        noise_sampled_uv  noise        sampled_uv      {$x}
+        noise_compare_uv  noise        compare_uv      {$x}
+    }
+
+    # offset samples of the last signoff run, which the predicted sigma is printed against
+    variable signoff_values {build signoff azcomp spec values.csv}
+    variable offset_row offset_typical
 
     # latch offset sigma from this many mismatch samples, seeds 1 and up
     variable samples 40
@@ -187,6 +198,7 @@ proc floz::check::simulate_cells {} {
         caps {caz_pf}
         clkbuf {edge_ns idd_ua}
         tran {delay_ns idd_ua alpha_measured}
+        noise {vn_mv sampled_uv compare_uv}
     }
     set runs {}
     set folder [floz::path build run check]
@@ -212,6 +224,70 @@ proc floz::check::simulate_cells {} {
     }
     dict set figures latch latch_sigma_sim [sigma $offsets]
     return $figures
+}
+
+# Fields of one CSV line, with double quotes around a field that holds a comma
+proc floz::check::csv_fields {line} {
+    set fields {}
+    while {1} {
+        if {[string index $line 0] eq "\""} {
+            set close [string first "\"" $line 1]
+            if {$close < 0} {
+                return ""
+            }
+            lappend fields [string range $line 1 [expr {$close - 1}]]
+            set line [string range $line [expr {$close + 1}] end]
+            if {$line eq ""} {
+                return $fields
+            }
+            if {[string index $line 0] ne ","} {
+                return ""
+            }
+            set line [string range $line 1 end]
+        } else {
+            set comma [string first "," $line]
+            if {$comma < 0} {
+                lappend fields $line
+                return $fields
+            }
+            lappend fields [string range $line 0 [expr {$comma - 1}]]
+            set line [string range $line [expr {$comma + 1}] end]
+        }
+    }
+}
+
+# Sigma and mean in mV of a 3sigma row of signoff's values.csv, which holds the mean less and plus
+# three sigma; an empty list when there is no such file yet
+proc floz::check::signoff_sigma {path row} {
+    if {![file exists $path]} {
+        return {}
+    }
+    set lines [split [string trim [floz::read_file $path]] \n]
+    if {[csv_fields [lindex $lines 0]] ne {row where value unit netlist}} {
+        floz::fail "$path: header is not row,where,value,unit,netlist"
+    }
+    set values {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [csv_fields $line]
+        if {[llength $fields] != 5} {
+            floz::fail "$path:$number: garbled line"
+        }
+        lassign $fields name where value unit
+        if {$name ne $row} {
+            continue
+        }
+        if {![string is double -strict $value] || $unit ne "mV"} {
+            floz::fail "$path:$number: $row value '$value $unit' is no figure in mV"
+        }
+        lappend values $value
+    }
+    if {[llength $values] != 2} {
+        floz::fail "$path: $row has [llength $values] values, not the mean less and plus three sigma"
+    }
+    lassign [lsort -real $values] low high
+    return [list [expr {($high - $low) / 6.0}] [expr {($high + $low) / 2.0}]]
 }
 
 # Sample standard deviation; fewer than two values cannot give one
@@ -358,6 +434,27 @@ proc floz::check::run {spec_path} {
         }
         puts [format "%-17s %-13s %12.4g %12.4g %8.1f%%  %s (%s)" $name $bench $value $simulated_value \
             [expr {100 * $error}] [expr {$pass ? "ok" : "OFF"}] $unit]
+    }
+    variable cell_printed
+    foreach row [judge $cell_printed $predicted $cell_figures] {
+        lassign $row name bench value simulated_value error pass unit
+        puts [format "%-17s %-13s %12.4g %12.4g %8.1f%%  not judged (%s)" $name $bench $value $simulated_value \
+            [expr {100 * $error}] $unit]
+    }
+
+    # offset sigma against the last signoff run's samples, printed only
+    variable signoff_values
+    variable offset_row
+    set path [floz::path {*}$signoff_values]
+    set predicted_sigma [dict get $predicted figures offset_sigma_uv value]
+    set measured [signoff_sigma $path $offset_row]
+    if {$measured eq ""} {
+        puts [format "%-17s %-13s %12.4g %12s %9s  not compared, no signoff run yet (%s)" offset_sigma_uv \
+            signoff $predicted_sigma - "" [floz::relative $path]]
+    } else {
+        set sigma [expr {1000.0 * [lindex $measured 0]}]
+        puts [format "%-17s %-13s %12.4g %12.4g %8.1f%%  not judged (uV), sigma of the 40 samples of %s" \
+            offset_sigma_uv signoff $predicted_sigma $sigma [expr {100 * ($predicted_sigma - $sigma) / $sigma}] $offset_row]
     }
 
     # bands from the accuracy that the tt tables reach; the tables must still reach it here

@@ -63,6 +63,13 @@ namespace eval floz::predict {
             differential_mv     mV   1e3  "LN minus LP when the cross-coupled pmos start to conduct"
             idd_ua              uA   1e6  "supply current with the reference at the clock rate: current_ua, clkbuf_current_ua and latch_current_ua"
             latch_current_ua    uA   1e6  "latch nodes recharged each period: XP, XN, one of LN and LP fully and the other by |Vtp|, one output buffer, one SR output"
+            noise_excess        1    1    "the preamplifier's excess factor, its white input density over 8kT/gm1"
+            noise_sampled_uv    uV   1e6  "charge stored in auto-zero at the input, 2 kT (Caz + Cin + wiring) / Caz^2 times the excess factor"
+            noise_compare_uv    uV   1e6  "white density in compare at the input, preamplifier over alpha and both input gates, over twice the integration time"
+            noise_uv            uV   1e6  "input-referred noise at 27 C, the two parts above in power"
+            offset_latch_uv     uV   1e6  "latch offset sigma at the input, over alpha and gain_strobe"
+            offset_injection_uv uV   1e6  "charge-injection sigma at the input, half of each feedback device's channel charge times its threshold sigma, over Caz, both sides"
+            offset_sigma_uv     uV   1e6  "residual offset sigma at the input, the two parts above in power"
         }
     }
 }
@@ -444,13 +451,44 @@ proc floz::predict::azcomp {spec design figures cells} {
     set latch_current [expr {$charge * [dict get $spec clock_hz]}]
     set clkbuf_current [dict get $clkbuf figures clkbuf_current_ua]
 
+    # noise at 27 C and the nominal Caz, as benches/noise.sp takes it
+    variable boltzmann
+    set kelvin 300.15
+    set alpha [dict get $figures alpha]
+    set caz [dict get $figures caz_pf]
+    set white [density $design $spec $kelvin]
+    set excess [expr {$white * $gm / (8.0 * $boltzmann * $kelvin)}]
+    set sampled [expr {2.0 * $boltzmann * $kelvin / ($alpha * $caz) * $excess}]
+    set ron [dict get $cells floz_switches figures ron_input_ohm]
+    set compare [expr {($white / ($alpha * $alpha) + 2.0 * 4.0 * $boltzmann * $kelvin * $ron) / (2.0 * $time)}]
+
+    # offset sigma: the latch through alpha and the gain at strobe, and the feedback gates' charge
+    set offset_latch [expr {[dict get $latch figures latch_sigma_mv] / ($alpha * $gain)}]
+    set switches [dict get $cells floz_switches]
+    set injection 0.0
+    foreach name {XFPN XFPP} {
+        set device [dict get $switches devices $name]
+        set width [expr {[dict get $device w] * [dict get $device m]}]
+        set channel [floz::size::gate_load $switches [list $name] $vdd]
+        set sigma [floz::gmid::sigma_vgs [kind $device] [dict get $device l] 10.0 $width 1]
+        set injection [expr {$injection + (0.5 * $channel * $sigma / $caz) ** 2}]
+    }
+    set injection [expr {sqrt(2.0 * $injection)}]
+
     return [dict create figures [dict merge [parts $at [dict get $decision discharge]] [dict create \
         gain_strobe $gain \
         latch_input_mv $input \
         tail_current_ua [dict get $decision tail] \
         differential_mv [dict get $decision difference] \
         idd_ua [expr {[dict get $figures current_ua] + $clkbuf_current + $latch_current}] \
-        latch_current_ua $latch_current]]]
+        latch_current_ua $latch_current \
+        noise_excess $excess \
+        noise_sampled_uv [expr {sqrt($sampled)}] \
+        noise_compare_uv [expr {sqrt($compare)}] \
+        noise_uv [expr {sqrt($sampled + $compare)}] \
+        offset_latch_uv $offset_latch \
+        offset_injection_uv $injection \
+        offset_sigma_uv [expr {sqrt($offset_latch ** 2 + $injection ** 2)}]]]]
 }
 
 # predicted.tcl: figures in their units, each device's VGS, gm and current, the node voltages

@@ -168,6 +168,73 @@ test shared-name-reversed {the same with the benches in the other order} -body {
     lmap row [floz::check::judge $rows $predicted $simulated] {lrange $row 1 3}
 } -result {{tran 396.9 363.2} {clkbuf 88.7 80.9}}
 
+# Noise against the noise bench, which prints mV where the prediction is in uV
+test noise-within-above {noise 24.9 % above the bench passes} -body {
+    judged noise_uv [expr {133.7 * 1.249}] 0.1337
+} -result {noise 0.2490 1}
+
+test noise-outside-above {noise 25.1 % above the bench fails} -body {
+    judged noise_uv [expr {133.7 * 1.251}] 0.1337
+} -result {noise 0.2510 0}
+
+test noise-within-below {noise 24.9 % below the bench passes} -body {
+    judged noise_uv [expr {133.7 * 0.751}] 0.1337
+} -result {noise -0.2490 1}
+
+test noise-outside-below {noise 25.1 % below the bench fails} -body {
+    judged noise_uv [expr {133.7 * 0.749}] 0.1337
+} -result {noise -0.2510 0}
+
+test noise-no-figure {noise figures without vn_mv fail} -body {
+    failure {floz::check::judge [row noise_uv] [prediction noise_uv 127.8 uV] {noise {sampled_uv 110.7 compare_uv 75.0}}}
+} -result {FLOZ {bench noise printed no vn_mv}}
+
+test noise-garbled {a vn_mv that is no number fails} -body {
+    failure {floz::check::judge [row noise_uv] [prediction noise_uv 127.8 uV] {noise {vn_mv 0.13.4}}}
+} -result {FLOZ {bench noise: vn_mv is no number ('0.13.4')}}
+
+proc printed {name} {
+    foreach {predicted bench figure conversion} $floz::check::cell_printed {
+        if {$predicted eq $name} {
+            return [list $predicted $bench $figure $conversion]
+        }
+    }
+    error "no printed row $name"
+}
+
+# Offset sigma from a signoff values.csv, whose 3sigma row holds the mean less and plus three sigma
+proc values {name} {
+    return [file join $::top tests cases $name]
+}
+
+test signoff-sigma {sigma and mean of the offset_typical samples} -body {
+    lmap value [floz::check::signoff_sigma [values signoff_values.csv] offset_typical] {format %.6f $value}
+} -result {0.164672 0.016797}
+
+test signoff-sigma-reversed {the same with the upper value first} -body {
+    lmap value [floz::check::signoff_sigma [values signoff_values_reversed.csv] offset_typical] {format %.6f $value}
+} -result {0.164672 0.016797}
+
+test signoff-sigma-no-run {no values.csv yet gives nothing to compare with} -body {
+    floz::check::signoff_sigma [values signoff_values_none.csv] offset_typical
+} -result {}
+
+test signoff-sigma-no-row {a values.csv without the row fails} -body {
+    failure {floz::check::signoff_sigma [values signoff_values.csv] offset_other}
+} -match glob -result {FLOZ {*signoff_values.csv: offset_other has 0 values, not the mean less and plus three sigma}}
+
+test signoff-sigma-garbled {a line that is no CSV of five fields fails} -body {
+    failure {floz::check::signoff_sigma [values signoff_values_garbled.csv] offset_typical}
+} -match glob -result {FLOZ {*signoff_values_garbled.csv:4: garbled line}}
+
+test signoff-sigma-not-number {a value that is no number fails} -body {
+    failure {floz::check::signoff_sigma [values signoff_values_not_number.csv] offset_typical}
+} -match glob -result {FLOZ {*signoff_values_not_number.csv:5: offset_typical value '0.51x mV' is no figure in mV}}
+
+test signoff-sigma-header {a file with another header fails} -body {
+    failure {floz::check::signoff_sigma [values signoff_values_header.csv] offset_typical}
+} -match glob -result {FLOZ {*signoff_values_header.csv: header is not row,where,value,unit,netlist}}
+
 # Missing and garbled tran figures
 test tran-no-delay {tran figures without delay_ns fail} -body {
     failure {floz::check::judge [row delay_ns] [prediction delay_ns 0.778 ns] {tran {idd_ua 363.2 alpha_measured 0.819}}}

@@ -21,8 +21,8 @@ on their schematics until their layouts follow. Everything not built or not met 
 | `./floz tables` | builds the gm/ID, width, noise, switch, junction and mismatch tables of both devices in `build/tables/`, or reuses them while the model files and the sweep are unchanged |
 | `./floz size specs/azcomp.tcl` | sizes every cell from the spec file and writes `build/cells/*.spice` and `build/azcomp/predicted.tcl` |
 | `make cells` | sizes and copies the generated netlists to `cells/`, where they are committed |
-| `./floz check specs/azcomp.tcl` | sizes again, simulates the generated cells at tt and 27 C and prints each predicted figure and each preamplifier device's VGS and gm against ngspice; exits 1 with "prediction off" on a miss |
-| `make test` | runs the unit tests, builds the layouts from source, runs the whole sign-off, prints the pending list and the run time, and ends with `N passed, N failed` |
+| `./floz check specs/azcomp.tcl` | sizes again, simulates the generated cells at tt and 27 C and prints each predicted figure and each preamplifier device's VGS and gm against ngspice, and the predicted offset sigma against the last sign-off run's samples; exits 1 with "prediction off" on a miss |
+| `make test` | runs the unit tests, builds the layouts from source, runs the whole sign-off and then `floz check`, prints the pending list and the run time, and ends with `N passed, N failed` |
 
 `make test` is the test command, and `.ci/run` calls it after installing what it uses.
 
