@@ -10,6 +10,7 @@ floz_azcomp input-referred noise from .noise in the compare and auto-zero states
 .csparam lowest = {1/(160*slot)}
 .csparam step_time = {source_step}
 .csparam static_time = {static_length}
+.csparam static_end = {static_length + source_step/5}
 .csparam supply = {vdd}
 
 vdd vdd 0 {vdd}
@@ -106,11 +107,13 @@ let vn = sqrt(sampled_uv^2 + compare_uv^2)*1e-6
 * .noise gives from the input to the gates
 alterparam source_rms = $&vn
 reset
-tran $&step_time $&static_time
+* The run ends off the source's grid of steps, because one that ended on it stopped with a time
+* step too small at some corners.
+tran $&step_time $&static_end
 let gate_difference = v(xdut.gp)-v(xdut.gm)
-meas tran gate_mean avg gate_difference
+meas tran gate_mean avg gate_difference from=0 to=$&static_time
 let gate_varying = gate_difference - gate_mean
-meas tran gate_rms rms gate_varying
+meas tran gate_rms rms gate_varying from=0 to=$&static_time
 let static_ratio = gate_rms/(vn*gate_per_source)
 let vn_mv = vn*1e3
 if nets_found

@@ -599,6 +599,8 @@ sample by bisection over whole periods with the phase generator. Each step start
 point in auto-zero, runs slots 0 to 3 of one period and reads OUTP - OUTN 3 ns into slot 3, about
 2.6 ns after STROBE at the pin. Ten steps between -8 mV and +8 mV leave a final interval of
 15.6 uV, and the figure ``offset_mv`` is its middle, so it lies within 7.8 uV of the trip point.
+Every step starts from the same settled auto-zero, so the search sees no memory of earlier decisions.
+That memory is held separately by the ``az_recovery`` row of the tran bench.
 INP stands an altered difference above INN, so the netlist is read once and the mismatch sample is
 held through the search. The bench still reads XMI1's threshold shift at the first and last steps and
 withholds the figure if they differ, and it withholds it as well if a step ends undecided. A trip
