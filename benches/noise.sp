@@ -17,7 +17,7 @@ vdd vdd 0 {vdd}
 ibias vdd ibias 10u
 xdut inp inn phi_az phi_azd phi_smp strobe outp outn ibias vdd 0 floz_azcomp
 
-* compare state; the deck alters these to auto-zero
+* compare state, which the deck alters to auto-zero
 vaz phi_az 0 dc 0
 vazd phi_azd 0 dc 0
 vsmp phi_smp 0 dc {vdd}

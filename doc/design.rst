@@ -607,6 +607,37 @@ withholds the figure if they differ, and it withholds it as well if a step ends 
 point beyond +-8 mV reads as the range end and sets ``offset_at_range_end``. One such sample among
 40 gives a 3 sigma of at least 3.8 mV, so it fails the row by itself.
 
+The rows hold on the schematic with a margin of five at every point. The table gives the signoff run
+of the CI run on commit cae1960, 40 samples at each point, with seeds 1 to 40.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row, point
+     - mean
+     - sigma
+     - abs(mean) + 3 sigma, limit 3 mV
+   * - offset, tt, -40 C
+     - 0.028 mV
+     - 0.191 mV
+     - 0.601 mV
+   * - offset and offset_typical, tt, 27 C
+     - 0.017 mV
+     - 0.165 mV
+     - 0.511 mV
+   * - offset, tt, 125 C
+     - -0.006 mV
+     - 0.182 mV
+     - 0.552 mV
+   * - offset_corners, ss, 125 C
+     - -0.012 mV
+     - 0.160 mV
+     - 0.492 mV
+   * - offset_corners, ff, -40 C
+     - 0.032 mV
+     - 0.188 mV
+     - 0.597 mV
+
 The search had first used ``alterparam`` and ``reset`` at every step and read the outputs 0.5 ns
 before STROBE falls. Altering the source and reading 3 ns into slot 3 gave the same trip points for
 seeds 3 and 5 at tt and 27 C, in runs outside CI, and took 7.5 and 10.3 s against 11.3 and 11.6 s on
@@ -637,12 +668,38 @@ parts that add in power.
    (4.65 ns). Referred through the input gates' RC as well, the density would rise as f^2 above that
    pole and the integral would grow with its upper frequency (``compare_uv``).
 
+The rows hold on the schematic at every point. The table gives the signoff run of the CI run on
+commit cae1960.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt, 27 C
+     - worst, where
+     - least, where
+   * - noise
+     - at most 0.5 mV
+     - 0.130 mV (sampled 110.7 uV, compare 68.6 uV)
+     - 0.166 mV, ff, 125 C
+     - 0.105 mV, ss, -40 C
+   * - noise_static
+     - 0.8 to 1.25
+     - 1.008
+     - 1.080, ff, -40 C
+     - 0.986, ss, 27 C
+
+The noise grows with temperature by about 40 % from -40 C to 125 C, in both parts. The sampled part
+is largest at ff, where alpha is lowest (0.81), and the compare part hardly moves with the process.
+
 alpha (``alpha_charge``) is the charge divider Caz/(Caz + Cgate). An AC run in compare gives it with
 the outputs held by 1 uF, because in compare the off feedback gates otherwise add the Miller
 capacitance of the preamplifier's gain. The lower limit of 1 MHz leaves in some of the flicker noise
 that auto-zero at 40 MHz removes, so the figure errs high. The latch's own noise is not simulated. A
-latch noise of even 1 mV rms at its input would add 18 uV at the comparator's input (alpha times the
-gain to the latch is 57 at tt), under 2 % of the row in power.
+latch noise of even 1 mV rms at its input would add 14 to 22 uV at the comparator's input, through the
+gain from the input to the latch of 70.8 at tt, 27 C and 45.3 at sf, 125 C (tran bench), which is at
+most 3 % of the row's figure in power.
 
 ``vn_mv`` is the rms of a trnoise source at the input that would carry the same noise. The static case
 of ``noise_static`` runs the compare state for 300 ns with such a source of rms vn and a step of
@@ -670,22 +727,51 @@ point. Each pin is held at its source for 1 ns after each change of the input, s
 RC settling does not reach the measured periods. Without that hold, the stand-in of
 ``tests/py/test_kick_bench.py`` with no kick at all read 1.35 mV at -100 mV.
 
-The schematic misses the row by far. At tt, 27 C the kick is 37 mV at +1 mV and 42 mV at -1 mV, both
-on INN, in ``signoff sim signoff/azcomp.toml kick --schematic --corner tt`` on the tree of this change.
-The waveform shows two causes, each of the size a hand estimate gives.
+The schematic misses the row by far, at every point. The table gives the signoff run of the CI run
+on commit cae1960.
 
-1. When PHI_AZD falls, the four input gates on INN (15 um nfet and 30 um pfet each, L 0.5 um) release
-   their channel charge, and their overlaps couple the phase edges. About 25 to 35 fC on the 1 pF pin
-   gives +25 to +34 mV.
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt, 27 C
+     - worst, where
+     - least, where
+   * - kickback
+     - at most 5 mV
+     - 37.8 mV (+1 mV 37.1, -1 mV 37.8)
+     - 92.1 mV, fs, -40 C
+     - 20.9 mV, sf, 125 C
+   * - kickback_large (stretch)
+     - at most 5 mV
+     - 76.3 mV (+100 mV 51.3, -100 mV 76.3)
+     - 122.6 mV, fs, -40 C
+     - 46.7 mV, sf, 125 C
+
+The peaks at 1 mV are on INN. We probed the pins and the common modes of g+ and g-, of a+ and a- and
+of the preamplifier's outputs around the edges of periods 1 and 2 at tt and 27 C, in a run outside
+CI, and they show two causes.
+
+1. When PHI_AZD falls, the two transmission gates that it opens on INN (XSA and XDA, each a 15 um
+   nfet and a 30 um pfet, L 0.5 um) release their channel charge, and their overlaps couple the phase
+   edges. INN rises by 24 to 34 mV. By hand, with about 2.4 fF/um2 of gate capacitance (the AC gate
+   current of finding E1), each pfet holds about 27 fC at mid-supply against 16 fC in its nfet, half
+   of each goes to INN, and the pfet's overlap is twice the nfet's, so the two gates put about 35 fC
+   on the 1 pF pin. The kick is largest at fs, where the pfet is fast and the nfet slow.
 2. When the StrongARM fires, its input pair pulls the preamplifier's outputs down in common mode, by
-   about 250 mV at tt and 27 C. When PHI_AZ closes the feedback gates at the start of the next
-   auto-zero, g+ and g- follow the outputs down by about 60 mV, and both capacitors take that
-   charge from INN, whose pin falls by 30 to 40 mV.
+   about 250 mV at the end of compare. When PHI_AZ closes the feedback gates at the start of the next
+   auto-zero, the gates' common mode follows the outputs down by about 60 mV, and both capacitors take
+   that charge from INN, whose pin falls by 37 mV.
 
 The first-cut budget counted 2 fC of switch charge. Meeting 5 mV needs both causes cut by about ten
 times: smaller input gates or gates with half-size dummies to absorb their charge, and a latch whose
 kick does not reach the preamplifier's outputs, or an output common mode that recovers before
-auto-zero. This is left to a later change, and the row stays pending with its figures.
+auto-zero. One probe outside CI sized every gate with equal nfet and pfet widths (``choose
+switch_pmos_ratio 1 1``, which gives 25 um of each) and ran the kick and tran benches on the
+schematic. The kick fell to 25.5 mV at tt, 27 C and to 33.7 mV at fs, -40 C, the delay and current
+rows still held at tt, 27 C (0.756 ns, 374.6 uA), and the larger kick moved to INP. This is left to
+a later change, and the row stays pending with its figures.
 
 Rows of the cells
 -----------------
@@ -1626,7 +1712,22 @@ typical one.
 Run time
 ~~~~~~~~
 
-We ran ``.ci/run`` on a fresh clone of commit 155a0d2, with an empty HOME and pinned to two cores
+We ran ``.ci/run`` on fresh clones with an empty HOME, next to a copy of shared/. On commit b7c6e6e,
+pinned to two cores (``taskset -c 0,1``), ``make test`` took 2957 s, 49.3 minutes. That run failed
+only because three noise runs stopped on a time step too small at the end of the static case, which
+commit cae1960 mends. The tables took 242 s cold, the Tcl tests 224 s, the Python tests 139 s,
+``floz check`` 115 s and the whole ``signoff run`` 2223 s, of which the spec check took 1715 s, the
+faults check 507 s, drc 25 s, pex 22 s and lvs 4 s. On commit cae1960, on six cores, ``.ci/run``
+passed with 736 tests passed and none failed, ``SIGNOFF OPEN``, and ``make test`` took 1445 s.
+
+The offset rows need 200 runs (40 samples at five points), and the fault ``az_cap_tenth`` 40 more.
+One run of each new bench at tt and 27 C on the schematic, on one core of a loaded machine, took
+6.8 s for ``offset`` (ten steps of about 0.6 s after 0.9 s of loading), 6.6 s for ``noise`` and
+8.9 s for ``kick``, against the plan's 9, 5 and 8 s. Since commit 155a0d2 the CI run has grown from
+26 to 49 minutes on two cores. It stays inside the limit of 60 minutes and misses the plan's budget
+of 45 by about four, most of it in the offset runs, the faults check and the Tcl tests.
+
+Before these benches, we ran ``.ci/run`` on a fresh clone of commit 155a0d2, with an empty HOME and pinned to two cores
 (``taskset -c 0,1``). It passed with 664 tests passed and none failed, and ``make test`` took 1561 s.
 The cold build of the tables took 187 s, ``floz size`` 10 s, the Python checks 93 s and ``floz check``
 120 s, of which the 40 latch samples take most. The whole ``signoff run`` took 957 s. Inside it, the

@@ -371,14 +371,16 @@ These came from the three new benches and the planted fault ``az_cap_tenth``.
      - covered by
    * - H1
      - high
-     - The kick at 1 mV from the trip point is 28 to 58 mV on INN against 5 mV. The four input gates
-       on INN release their channel charge as PHI_AZD falls (about +25 to +34 mV on the 1 pF pin), and
-       at the start of auto-zero g+ and g- follow the preamplifier's outputs, which the firing latch
-       has pulled down in common mode, so both capacitors draw that charge from INN (-30 to -40 mV). The
-       first-cut budget counted 2 fC of switch charge.
+     - The kick at 1 mV from the trip point is 20.9 to 92.1 mV against 5 mV, on INN. The two input
+       gates that PHI_AZD opens on INN release their channel charge (about 35 fC by hand, +24 to +34 mV
+       on the 1 pF pin at tt, 27 C), and at the start of auto-zero g+ and g- follow the preamplifier's
+       outputs, which the firing latch has pulled down in common mode, so both capacitors draw that
+       charge from INN (-37 mV). The first-cut budget counted 2 fC of switch charge.
      - None in this change. Both causes must be cut by about ten times: smaller input gates or
        half-size dummies that absorb their charge, and a latch whose kick does not reach the
-       preamplifier's outputs or an output common mode that recovers before auto-zero.
+       preamplifier's outputs or an output common mode that recovers before auto-zero. A probe
+       outside CI with equal nfet and pfet widths in every gate gave 25.5 mV at tt, 27 C and 33.7 mV
+       at fs, -40 C (``doc/design.rst``, "Kickback").
      - ``benches/kick.sp``, pending ``azcomp:spec:kickback/schematic`` with its figures.
    * - H2
      - medium
@@ -386,8 +388,8 @@ These came from the three new benches and the planted fault ``az_cap_tenth``.
        0.2 pF (alpha 0.833 at 1 pF), so alpha falls to about 0.33. The latch's part of the sigma grows
        from 98 to about 245 uV and the injection part tenfold, from 161 uV to 1.6 mV, so the sigma
        becomes about 1.6 mV and abs(mean) + 3 sigma about 4.9 mV against 3 mV.
-     - None needed. A ``signoff sim`` of the offset bench outside CI on a patched copy read a sigma of
-       1.58 mV and abs(mean) + 3 sigma of 5.46 mV at tt, 27 C.
+     - None needed. The faults check of the CI run on commit cae1960 caught it on the schematic item
+       of offset_typical at 5.46 mV (mean -0.73 mV, sigma 1.58 mV) at tt, 27 C.
      - ``az_cap_tenth`` against ``spec:offset_typical``, caught on its schematic item.
    * - H3
      - low

@@ -44,6 +44,41 @@ def run(deck_text, timeout=600):
     return run_with_output(deck_text, timeout)[0]
 
 
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+
+GENERATOR = os.path.join(os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))),
+                         "benches", "phasegen.sp")
+
+
+def number(text):
+    """A SPICE number with an optional scale suffix, such as 0.3127m."""
+    match = re.fullmatch(r"([-+0-9.e]+)([fpnumk]?)", text.lower())
+    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
+
+
+def parameters(path):
+    """{name: value} of the name=value words on a deck's .param lines."""
+    values = {}
+    with open(path) as handle:
+        for line in handle:
+            if line.startswith(".param"):
+                text = re.sub(r"\s*=\s*", "=", line.split(None, 1)[1])
+                for word in text.split():
+                    name, value = word.split("=")
+                    values[name] = number(value)
+    return values
+
+
+def with_generator(text, generator=None):
+    """The generator's text in place of a bench's relative include, as signoff resolves it."""
+    if generator is None:
+        with open(GENERATOR) as handle:
+            generator = handle.read()
+    line = ".include phasegen.sp"
+    assert text.count(line) == 1
+    return text.replace(line, generator)
+
+
 def bench_with_cell(bench_path, cell_path, vdd=3.3):
     """A bench deck as signoff would build it, with our own cell in place of the models."""
     with open(bench_path) as handle:
@@ -86,3 +121,14 @@ def header(process="tt", temp=27, seed=1, mismatch=False, res="nom", cap="nom"):
         lines.append(f".include {path}")
     lines += [f".option seed={seed}", f".temp {temp}"]
     return "\n".join(lines) + "\n"
+
+
+def bench_with_standin(bench_path, standin_path, cell_text, bench_edit=(), vdd=3.3):
+    """A bench with a stand-in's text in place of the cell, the generator resolved and edits applied."""
+    text = bench_with_cell(bench_path, standin_path, vdd)
+    text = text.replace(f".include {os.path.abspath(standin_path)}", cell_text)
+    text = with_generator(text)
+    for old, new in bench_edit:
+        assert text.count(old) == 1, old
+        text = text.replace(old, new)
+    return text

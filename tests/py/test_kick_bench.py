@@ -1,6 +1,5 @@
 """The kick bench measured on a stand-in of floz_azcomp that kicks its inputs with known charges."""
 import os
-import re
 
 import numpy as np
 import pytest
@@ -9,7 +8,6 @@ import spice
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 BENCH = os.path.join(ROOT, "benches", "kick.sp")
-GENERATOR = os.path.join(ROOT, "benches", "phasegen.sp")
 STANDIN = os.path.join(ROOT, "tests", "cases", "kick_standin.sp")
 VDD = 3.3
 
@@ -29,27 +27,7 @@ PAIRS = {"kick_mv": ("kick_plus_mv", "kick_minus_mv"),
          "kick_large_mv": ("kick_large_plus_mv", "kick_large_minus_mv")}
 NAMES = list(MEASURED) + list(PAIRS)
 
-SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
-
-
-def spice_number(text):
-    match = re.fullmatch(r"([-+0-9.e]+)([fpnumk]?)", text.lower())
-    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
-
-
-def standin_defaults():
-    """{name: value} of the stand-in's .param lines."""
-    defaults = {}
-    with open(STANDIN) as handle:
-        for line in handle:
-            if line.startswith(".param"):
-                for word in line.split()[1:]:
-                    name, value = word.split("=")
-                    defaults[name] = spice_number(value)
-    return defaults
-
-
-DEFAULTS = standin_defaults()
+DEFAULTS = spice.parameters(STANDIN)
 
 
 def deck(bench_edit=(), cell_edit=(), **changes):
@@ -63,16 +41,7 @@ def deck(bench_edit=(), cell_edit=(), **changes):
         assert cell.count(old) == 1, old
         cell = cell.replace(old, new)
 
-    text = spice.bench_with_cell(BENCH, STANDIN, VDD)
-    text = text.replace(f".include {os.path.abspath(STANDIN)}", cell)
-    with open(GENERATOR) as handle:
-        generator = handle.read()
-    assert text.count(".include phasegen.sp") == 1
-    text = text.replace(".include phasegen.sp", generator)
-    for old, new in bench_edit:
-        assert text.count(old) == 1, old
-        text = text.replace(old, new)
-    return text
+    return spice.bench_with_standin(BENCH, STANDIN, cell, bench_edit, VDD)
 
 
 def kick_figures(text):

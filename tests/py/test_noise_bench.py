@@ -13,7 +13,6 @@ import spice
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 BENCH = os.path.join(ROOT, "benches", "noise.sp")
-GENERATOR = os.path.join(ROOT, "benches", "phasegen.sp")
 STANDIN = os.path.join(ROOT, "tests", "cases", "noise_standin.sp")
 
 VDD = 3.3
@@ -26,29 +25,8 @@ SOURCE_STEP = 0.5e-9
 COMPARE_TOP = 10e9
 GATE_TOP = 10e9
 
-SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
-
-
-def spice_number(text):
-    match = re.fullmatch(r"([-+0-9.e]+)([fpnumk]?)", text.lower())
-    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
-
-
-def parameters_of(path):
-    """{name: value} of the .param lines of a deck."""
-    values = {}
-    with open(path) as handle:
-        for line in handle:
-            if line.startswith(".param"):
-                text = re.sub(r"\s*=\s*", "=", line.split(None, 1)[1])
-                for word in text.split():
-                    name, value = word.split("=")
-                    values[name] = spice_number(value)
-    return values
-
-
-P = parameters_of(STANDIN)
-G = parameters_of(GENERATOR)
+P = spice.parameters(STANDIN)
+G = spice.parameters(spice.GENERATOR)
 
 # PHI_SMP rises gap_order and gap_smp after the second gate of slot 2, STROBE one gate into slot 3
 INTEGRATION = (3 * G["slot"] + G["gate"]) - (2 * G["slot"] + 2 * G["gate"] + G["gap_order"] + G["gap_smp"])
@@ -152,16 +130,7 @@ def deck(bench_edit=(), cell_edit=()):
         cell, count = re.subn(pattern, new, cell)
         assert count >= 1, pattern
 
-    text = spice.bench_with_cell(BENCH, STANDIN, VDD)
-    text = text.replace(f".include {os.path.abspath(STANDIN)}", cell)
-    with open(GENERATOR) as handle:
-        line = ".include phasegen.sp"
-        assert text.count(line) == 1
-        text = text.replace(line, handle.read())
-    for old, new in bench_edit:
-        assert text.count(old) == 1, old
-        text = text.replace(old, new)
-    return text
+    return spice.bench_with_standin(BENCH, STANDIN, cell, bench_edit, VDD)
 
 
 def agrees(figures, name):

@@ -9,7 +9,6 @@ import spice
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 BENCH = os.path.join(ROOT, "benches", "offset.sp")
-GENERATOR = os.path.join(ROOT, "benches", "phasegen.sp")
 STANDIN = os.path.join(ROOT, "tests", "cases", "offset_standin.sp")
 
 VDD = 3.3
@@ -32,15 +31,7 @@ def deck(bench_edit=(), cell_edit=(), mismatch=False, seed=1, **parameters):
         assert cell.count(old) == 1, old
         cell = cell.replace(old, new)
 
-    text = spice.bench_with_cell(BENCH, STANDIN, VDD)
-    text = text.replace(f".include {os.path.abspath(STANDIN)}", cell)
-    with open(GENERATOR) as handle:
-        line = ".include phasegen.sp"
-        assert text.count(line) == 1
-        text = text.replace(line, handle.read())
-    for old, new in bench_edit:
-        assert text.count(old) == 1, old
-        text = text.replace(old, new)
+    text = spice.bench_with_standin(BENCH, STANDIN, cell, bench_edit, VDD)
 
     title, body = text.split("\n", 1)
     return title + "\n" + spice.header(seed=seed, mismatch=mismatch) + body

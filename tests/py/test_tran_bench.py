@@ -30,27 +30,7 @@ DECISION_PATH = 0.0132
 GAP_TOLERANCE = 0.006
 DELAY_TOLERANCE = 0.005
 
-SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
-
-
-def spice_number(text):
-    match = re.fullmatch(r"([-+0-9.e]+)([fpnumk]?)", text.lower())
-    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
-
-
-def standin_defaults():
-    """{name: value} of the stand-in's .param lines."""
-    defaults = {}
-    with open(STANDIN) as handle:
-        for line in handle:
-            if line.startswith(".param"):
-                for word in line.split()[1:]:
-                    name, value = word.split("=")
-                    defaults[name] = spice_number(value)
-    return defaults
-
-
-DEFAULTS = standin_defaults()
+DEFAULTS = spice.parameters(STANDIN)
 
 
 def generator_text(gaps=None):
@@ -65,9 +45,7 @@ def generator_text(gaps=None):
 
 def resolve_generator(text, gaps=None):
     """Put the generator's text in place of the deck's relative include, as signoff does."""
-    line = ".include phasegen.sp"
-    assert text.count(line) == 1
-    return text.replace(line, generator_text(gaps))
+    return spice.with_generator(text, generator_text(gaps))
 
 
 def deck(bench_edit=(), cell_edit=(), gaps=None, **changes):
