@@ -648,7 +648,11 @@ The prediction adds the latch's sigma from the mismatch tables, divided by alpha
 at strobe (98 uV at tt), and the injection of the feedback gates. Half of each gate device's channel
 charge goes to g+ or g-, its threshold sigma from the table moves that charge, and the two sides add
 in power over Caz (161 uV). ``floz check`` prints 188 uV against the sigma of the offset_typical
-samples of the last signoff run, read from its ``values.csv``, and does not judge it.
+samples of the last signoff run, read from its ``values.csv``, and does not judge it. In the CI run on
+commit cae1960 that was 188.3 against 164.7 uV (+14 %). The agreement is partly luck, because the
+gain at strobe that the prediction takes (121) is 40 % above the tran bench's (86, its gain to the
+latch of 70.8 over alpha 0.820), so the latch's part is predicted low, and the injection part has no
+simulation of its own to be held to.
 
 Noise
 -----

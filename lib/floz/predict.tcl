@@ -463,6 +463,7 @@ proc floz::predict::azcomp {spec design figures cells} {
     set compare [expr {($white / ($alpha * $alpha) + 2.0 * 4.0 * $boltzmann * $kelvin * $ron) / (2.0 * $time)}]
 
     # offset sigma: the latch through alpha and the gain at strobe, and the feedback gates' charge
+    # The kit draws these devices' mismatch from W and L alone, so any gm/ID of the table serves.
     set offset_latch [expr {[dict get $latch figures latch_sigma_mv] / ($alpha * $gain)}]
     set switches [dict get $cells floz_switches]
     set injection 0.0
