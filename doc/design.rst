@@ -711,7 +711,9 @@ of ``noise_static`` runs the compare state for 300 ns with such a source of rms 
 for the source's power density, 2 NT NA^2 sinc^4(pi f NT). ngspice interpolates trnoise linearly, so
 its time-averaged rms is 0.816 NA, and the density carries the sinc^4 for that. trnoise does not
 repeat between runs, so the ratio moves by a few percent from run to run, and the rms taken on the
-transient's own time points reads about 3 % high.
+transient's own time points reads about 3 % high. The run ends a fifth of a source step past 300 ns and
+the rms is taken up to 300 ns, because runs that ended on the source's grid of steps stopped with a
+time step too small at three of the 15 points in the CI run on commit b7c6e6e.
 
 The kit's fully-on ``nfet_g5v0d10v5`` reads low in ``.noise``. ``tests/py/test_noise_switches.py``
 runs the bench once at tt and 27 C with every gate of ``floz_switches`` replaced by a noisy resistor
@@ -1716,20 +1718,20 @@ typical one.
 Run time
 ~~~~~~~~
 
-We ran ``.ci/run`` on fresh clones with an empty HOME, next to a copy of shared/. On commit b7c6e6e,
-pinned to two cores (``taskset -c 0,1``), ``make test`` took 2957 s, 49.3 minutes. That run failed
-only because three noise runs stopped on a time step too small at the end of the static case, which
-commit cae1960 mends. The tables took 242 s cold, the Tcl tests 224 s, the Python tests 139 s,
-``floz check`` 115 s and the whole ``signoff run`` 2223 s, of which the spec check took 1715 s, the
-faults check 507 s, drc 25 s, pex 22 s and lvs 4 s. On commit cae1960, on six cores, ``.ci/run``
-passed with 736 tests passed and none failed, ``SIGNOFF OPEN``, and ``make test`` took 1445 s.
+We ran ``.ci/run`` on fresh clones with an empty HOME, next to a copy of shared/. On commit 9111c67,
+pinned to two cores (``taskset -c 0,1``, while another run used the other six), it passed with 736
+tests passed and none failed and ``SIGNOFF OPEN``, and took 48 minutes 22 seconds with the installs.
+``make test`` took 2893 s. The tables took 215 s cold, the Tcl tests 215 s, the Python tests 133 s,
+the whole ``signoff run`` 2202 s and ``floz check`` 115 s. Inside the sign-off, the spec check took
+1616 s, the faults check 584 s, pex 21 s, drc 12 s and lvs 3 s. Commit 64fd572, which changes only
+a comment and these notes, passed the same way on six cores in 1627 s of ``make test``.
 
 The offset rows need 200 runs (40 samples at five points), and the fault ``az_cap_tenth`` 40 more.
 One run of each new bench at tt and 27 C on the schematic, on one core of a loaded machine, took
 6.8 s for ``offset`` (ten steps of about 0.6 s after 0.9 s of loading), 6.6 s for ``noise`` and
 8.9 s for ``kick``, against the plan's 9, 5 and 8 s. Since commit 155a0d2 the CI run has grown from
-26 to 49 minutes on two cores. It stays inside the limit of 60 minutes and misses the plan's budget
-of 45 by about four, most of it in the offset runs, the faults check and the Tcl tests.
+26 to 48 minutes on two cores. It stays inside the limit of 60 minutes and misses the plan's budget
+of 45 by about three, most of it in the offset runs, the faults check and the Tcl tests.
 
 Before these benches, we ran ``.ci/run`` on a fresh clone of commit 155a0d2, with an empty HOME and pinned to two cores
 (``taskset -c 0,1``). It passed with 664 tests passed and none failed, and ``make test`` took 1561 s.
