@@ -718,8 +718,9 @@ time step too small at three of the 15 points in the CI run on commit b7c6e6e.
 The kit's fully-on ``nfet_g5v0d10v5`` reads low in ``.noise``. ``tests/py/test_noise_switches.py``
 runs the bench once at tt and 27 C with every gate of ``floz_switches`` replaced by a noisy resistor
 of its on-resistance at the bench's operating point (313 Ohm for the input gates and 351 Ohm for the
-feedback gates, from the devices' gds). Its sampled part came within 3 % of the kit's, because the
-switches carry about a quarter of the sampled power.
+feedback gates, from the devices' gds). Its sampled part came within 3 % of the kit's (110.7 against
+114.1 uV). A run outside CI with the resistors made noiseless read 99.5 uV, so the switches carry
+only about a quarter of the sampled power, and their low reading costs little.
 
 Kickback
 --------

@@ -453,8 +453,9 @@ proc floz::check::run {spec_path} {
             signoff $predicted_sigma - "" [floz::relative $path]]
     } else {
         set sigma [expr {1000.0 * [lindex $measured 0]}]
-        puts [format "%-17s %-13s %12.4g %12.4g %8.1f%%  not judged (uV), sigma of the 40 samples of %s" \
-            offset_sigma_uv signoff $predicted_sigma $sigma [expr {100 * ($predicted_sigma - $sigma) / $sigma}] $offset_row]
+        puts [format "%-17s %-13s %12.4g %12.4g %8.1f%%  not judged (uV), sigma of the %s samples of the last signoff run (%s)" \
+            offset_sigma_uv signoff $predicted_sigma $sigma [expr {100 * ($predicted_sigma - $sigma) / $sigma}] \
+            $offset_row [floz::relative $path]]
     }
 
     # bands from the accuracy that the tt tables reach; the tables must still reach it here
