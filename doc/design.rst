@@ -499,6 +499,67 @@ A gate is off once its true line is below 10 % and its complement above 90 % of 
 starts to turn on when either line passes that level the other way, so each edge's swing also comes off
 the gap.
 
+The Verilog phase generator
+---------------------------
+
+``digital/phasegen.v`` is the same generator in Verilog. It follows ``benches/phasegen.sp`` gate for
+gate: a two-bit Johnson counter on the master clock, the three gap delays and the delays of one gate as
+transport delays (``<= #``), and the capture flip-flop on the counter's first bit. Its parameters
+``GAP_ORDER``, ``GAP_SMP`` and ``GAP_AZ`` are the least pin gaps of the port table in ps, and ``GATE``
+is the gate delay of 100 ps. ``benches/phasegen_cosim.sp`` wraps it in the subcircuit
+``phasegen_verilog``, with the pins of ``phasegen``, the same master source and the same bridges.
+``benches/tran_cosim.sp`` is ``benches/tran.sp`` with this generator in place of the XSPICE one. The
+two decks share the comparator, its inputs and every measurement in ``benches/tran_common.sp``.
+
+``make cosim`` builds ``build/cosim/phasegen.so`` with ngspice's ``vlnggen`` script. It runs Verilator
+with ``--timing``, which keeps the ``#`` delays, and g++ with Verilator's own flags, which hold no
+``-march``. ``vlnggen`` exits 0 when Verilator stops on an error, so the target fails when no library
+is left afterwards. ``make icarus`` runs ``digital/tb_phasegen.v`` on the Verilog alone under Icarus.
+
+Three things part the two generators' edges. We measured each on a deck that runs both generators
+side by side without the comparator, outside CI.
+
+* ``d_cosim`` delays each output by its ``delay`` parameter, 1 ns unless set, and ``adc_bridge`` by
+  1 ns unless set. With both defaults each edge of the Verilog generator came 1.998 ns after the
+  XSPICE one, which is the 2 ns that the plan's probe saw. ``benches/phasegen_cosim.sp`` sets the
+  clock's bridge and ``d_cosim`` to 1 ps. ``d_cosim`` takes no less, since 0, 1 fs, 0.1 ps and 1 ps
+  gave the same edges and 5 ps moved them by 4 ps. OUTP's bridge takes one gate, as in the XSPICE
+  generator.
+* Verilator counts time in whole ps, the module's time unit, and ``d_cosim`` hands it the SPICE time
+  cut down to that step. Each edge of the Verilog generator comes 0.3 to 1.1 ps after the XSPICE one.
+* At the operating point the outputs of ``d_cosim`` are logic 0, whatever the Verilog's initial
+  states, which reach the pins as events one delay after the start. So PHI_AZ and PHI_AZD rise at
+  0.15 ns in the cosim run, while the XSPICE generator holds them high from the operating point, and
+  the cosim bench's operating point has every switch open. At both operating points OUTP and OUTN sit
+  at 1.219 V, because the SR latch is symmetric, and the latch resolves during slot 0 to whichever side
+  the start favours. At tt and 27 C the capture of period 0, before any strobe, read 1 with the XSPICE
+  generator and 0 with the Verilog one, so CAPTURED rose at 31.5 ns in the cosim run only. This is the
+  first-edge offset. From the first strobe on, both capture the same decisions.
+
+``tests/py/test_phasegen_cosim.py`` runs both tran benches at tt and 27 C on the schematic and holds
+the rise and the fall of each phase pin in periods 1 and 2, and the two capture edges after 50 ns, to
+each other within 20 ps. The largest difference is 1.1 ps. Copies of the Verilog with PHI_AZ and
+PHI_AZD swapped in the port list, which ``d_cosim`` maps by order, and with ``GAP_SMP`` doubled are
+built and fail it by 100 to 500 ps and by 1 ns. ``EDGE_TABLE_RUN``
+
+EDGE_TABLE
+
+``tran_cosim`` carries two rows of its own at the 15 points of the non-overlap row, held on the
+schematic while ``floz_azcomp`` has no layout. COSIM_ROWS
+
+COSIM_COST
+
+The Icarus bench drives the master clock and an OUTP that alternates each period, records every pin
+edge, and checks periods 1 to 5 from the Verilog alone, 120 checks in all. Each edge must lie in its
+slot and each phase must repeat every 25 ns. Each gap must keep its least value of the port table
+(0.5, 1.0 and 1.0 ns, and 4.5 ns from PHI_SMP to STROBE), the edges must come in order, and the capture
+must fall in slot 1 of the next period, after STROBE has fallen and before the next STROBE, and take
+the decision that OUTP showed 6 ns after STROBE. It prints one line for each failed check and
+``tb_phasegen: N passed, N failed``, and stops with ``$fatal`` on any failure.
+``tests/py/test_icarus_bench.py`` makes it fail on each gap 1 ps below its least value, on a STROBE
+4.499 ns after PHI_SMP, on the swapped pair, on a capture in slot 2, and on a missing, cut or renamed
+module, and pass at the least values.
+
 Decisions, delay and current
 ----------------------------
 

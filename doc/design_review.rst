@@ -414,3 +414,67 @@ These came from the three new benches and the planted fault ``az_cap_tenth``.
      - ``tests/py/test_noise_bench.py``, whose stand-in holds each part to a closed form and removes a
        gate or output net in turn.
 
+Findings of the Verilog phase generator work
+--------------------------------------------
+
+These came from ``digital/phasegen.v`` through ``d_cosim``, its Icarus bench and the planted fault
+``no_nonoverlap_verilog``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix, or reason for none
+     - covered by
+   * - V1
+     - medium
+     - ``d_cosim`` delays each output by its ``delay`` parameter, 1 ns unless set, and ``adc_bridge``
+       delays by 1 ns unless set. With both defaults each edge of the Verilog generator came 1.998 ns
+       after the XSPICE one, the 2 ns that the plan's probe saw.
+     - ``benches/phasegen_cosim.sp`` sets the clock's bridge and ``d_cosim`` to 1 ps, the least that
+       ``d_cosim`` takes, and OUTP's bridge to one gate as in the XSPICE generator.
+     - ``tests/py/test_phasegen_cosim.py``, which holds every pin edge of two periods to the XSPICE
+       generator within 20 ps.
+   * - V2
+     - low
+     - At the operating point the outputs of ``d_cosim`` are logic 0, whatever the Verilog's initial
+       states, so the cosim bench starts with every switch open and PHI_AZ rises at 0.15 ns. The SR
+       latch is undecided at both operating points (OUTP = OUTN = 1.219 V at tt and 27 C) and resolves
+       in slot 0 to whichever side the start favours, so the capture of period 0, before any strobe,
+       read 1 with the XSPICE generator and 0 with the Verilog one.
+     - None to the design. The edge comparison takes the pin edges of periods 1 and 2 and the capture
+       edges after 50 ns, which carry the decisions of periods 1 and 2. The decisions from period 0 on
+       are compared in the bench's ``bad_decisions``.
+     - ``tests/py/test_phasegen_cosim.py`` and the row ``bad_decisions_cosim``.
+   * - V3
+     - medium
+     - ngspice's ``vlnggen`` script exits 0 when Verilator stops on an error, so a broken Verilog file
+       left no library and a passing build.
+     - ``make cosim`` removes the old library first and fails when none is left.
+     - ``tests/py/test_phasegen_cosim.py`` on a cut copy and on a missing file.
+   * - V4
+     - medium
+     - The shim that ngspice 45 installs for ``vlnggen`` (its ``verilator_shim.cpp``) keeps the
+       ``VerilatedContext`` in a local ``std::unique_ptr`` of ``Cosim_setup``, which frees it on return
+       while the model goes on using it. Valgrind on a 30 ns run of the generator alone reported 45
+       reads and writes into the freed block of 624 bytes. The runs here were repeatable and their
+       edges agree with the XSPICE generator's.
+     - None here. The shim is a file of the installed ngspice, which the project neither copies nor
+       patches.
+     - Only indirectly, by the edge comparison and ``bad_decisions_cosim``, which a run gone wrong
+       would fail.
+   * - V5
+     - low
+     - The planted fault ``no_nonoverlap_verilog`` leaves two gate delays of 0.1 ns between the fall
+       of PHI_AZD and the rise of PHI_SMP at the pins, as ``no_nonoverlap`` does in the XSPICE
+       generator (G4). By hand the gap at the gates becomes -0.19 to -0.05 ns, an overlap at every
+       point, and the Icarus bench reads 200 ps against the least 1000 ps in each of its five periods.
+     - None needed. A faults run of signoff outside CI, on the tree of this change with only these two
+       entries, caught ``no_nonoverlap_verilog`` on the schematic item of ``nonoverlap_cosim`` at -0.213
+       to -0.046 ns over the 15 points, and ``no_nonoverlap_icarus`` with 5 of 120 checks failed, each
+       gap at 200 ps.
+     - ``no_nonoverlap_verilog`` against ``spec:nonoverlap_cosim``, and ``no_nonoverlap_icarus``, whose
+       command ``make icarus`` must print "below its least value".

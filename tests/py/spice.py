@@ -46,8 +46,9 @@ def run(deck_text, timeout=600):
 
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 
-GENERATOR = os.path.join(os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))),
-                         "benches", "phasegen.sp")
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+BENCHES = os.path.join(ROOT, "benches")
+GENERATOR = os.path.join(BENCHES, "phasegen.sp")
 
 
 def number(text):
@@ -69,14 +70,25 @@ def parameters(path):
     return values
 
 
+def inline_benches(text):
+    """Each '.include NAME' of a file in benches/ replaced by its text, as signoff reads a deck."""
+
+    def replace(match):
+        with open(os.path.join(BENCHES, match.group(1))) as handle:
+            return inline_benches(handle.read())
+
+    return re.sub(r"^\.include (\w+\.sp)$", replace, text, flags=re.M)
+
+
 def with_generator(text, generator=None):
-    """The generator's text in place of a bench's relative include, as signoff resolves it."""
+    """The generator's text in place of a bench's relative include, and the benches' other includes
+    read in, as signoff resolves them."""
     if generator is None:
         with open(GENERATOR) as handle:
             generator = handle.read()
     line = ".include phasegen.sp"
     assert text.count(line) == 1
-    return text.replace(line, generator)
+    return inline_benches(text.replace(line, generator))
 
 
 def bench_with_cell(bench_path, cell_path, vdd=3.3):

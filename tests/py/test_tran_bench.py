@@ -193,6 +193,24 @@ def test_pin_gaps_follow_the_parameters(gaps):
     assert figures["az_lead_ns"] == pytest.approx(expected_gates(gaps)[1], abs=GAP_TOLERANCE)
 
 
+# The pin edges that tests/py/test_phasegen_cosim.py compares: the first rise and fall of each pin
+# after the start of periods 1 and 2, and CAPTURED after 50 ns (its fall at 56.5 ns, rise at 81.5 ns).
+# At the bench's 150 ps step STROBE rises 14.5 ps late in period 2, here and with the cells, with
+# either generator, so these edges are held to 20 ps, the comparison's own tolerance.
+@pytest.mark.parametrize("gaps", [None, {"gap_order": 0.8, "gap_smp": 0.6, "gap_az": 1.4}])
+def test_bench_prints_pin_edges(gaps):
+    figures = spice.run(deck(gaps=gaps))
+    edges = expected_pin_edges(gaps)
+    for period in (1, 2):
+        for pin, name in (("phi_az", "az"), ("phi_azd", "azd"), ("phi_smp", "smp"), ("strobe", "strobe")):
+            for edge in ("rise", "fall"):
+                expected = 25 * period + edges[f"{name}_{edge}"]
+                assert figures[f"{pin}_{edge}{period}_ns"] == pytest.approx(expected, abs=0.020), (pin, edge)
+    capture = SLOT + COUNTER + GATE + 0.001 + 0.05
+    assert figures["captured_fall_ns"] == pytest.approx(50 + capture, abs=0.005)
+    assert figures["captured_rise_ns"] == pytest.approx(75 + capture, abs=0.005)
+
+
 # whole bench
 
 def test_known_case():
@@ -391,7 +409,7 @@ def test_nonoverlap_mistakes_are_caught(changes, edit):
 
 # missing or garbled waveforms
 
-with open(BENCH) as bench_handle:
+with open(os.path.join(ROOT, "benches", "tran_common.sp")) as bench_handle:
     TRAN = re.search(r"^tran \S+ 159n$", bench_handle.read(), re.M).group(0)
 
 GARBLED = {
