@@ -52,34 +52,47 @@ module tb_phasegen;
         slot_of = (t % PERIOD) / SLOT;
     endfunction
 
-    task check(input condition, input [8*48-1:0] name, input integer k, input integer value,
-               input integer bound);
-        if (condition) begin
+    task tally(input ok);
+        if (ok)
             passed = passed + 1;
-        end else begin
+        else
             failed = failed + 1;
-            $display("FAIL %0s in period %0d: %0d ps against %0d ps", name, k, value, bound);
-        end
+    endtask
+
+    task check_count(input [8*48-1:0] name, input integer k, input integer count,
+                     input integer expected);
+        if (count != expected)
+            $display("FAIL %0s in period %0d: %0d, not %0d", name, k, count, expected);
+        tally(count == expected);
+    endtask
+
+    task check_period(input [8*48-1:0] name, input integer k, input integer t, input integer last);
+        if (t - last != PERIOD)
+            $display("FAIL %0s in period %0d: %0d ps after the last, not %0d ps", name, k, t - last,
+                     PERIOD);
+        tally(t - last == PERIOD);
     endtask
 
     task check_gap(input [8*48-1:0] name, input integer k, input integer first,
                    input integer second, input integer least);
-        if (second - first >= least) begin
-            passed = passed + 1;
-        end else begin
-            failed = failed + 1;
+        if (second - first < least)
             $display("FAIL %0s in period %0d: %0d ps is below its least value of %0d ps",
                      name, k, second - first, least);
-        end
+        tally(second - first >= least);
+    endtask
+
+    // earlier before later, or at the same time where strict is 0
+    task check_order(input [8*48-1:0] name, input integer k, input integer earlier,
+                     input integer later, input strict);
+        if (!(earlier < later || !strict && earlier == later))
+            $display("FAIL %0s in period %0d: at %0d ps against %0d ps", name, k, earlier, later);
+        tally(earlier < later || !strict && earlier == later);
     endtask
 
     task check_slot(input [8*48-1:0] name, input integer k, input integer t, input integer slot);
-        if (t >= 0 && period_of(t) == k && slot_of(t) == slot) begin
-            passed = passed + 1;
-        end else begin
-            failed = failed + 1;
+        if (!(t >= 0 && period_of(t) == k && slot_of(t) == slot))
             $display("FAIL %0s in period %0d: at %0d ps, not in slot %0d", name, k, t, slot);
-        end
+        tally(t >= 0 && period_of(t) == k && slot_of(t) == slot);
     endtask
 
     // master clock, rising at the start of every slot from slot 1 on, as in benches/phasegen.sp
@@ -134,7 +147,7 @@ module tb_phasegen;
         // take the compare of periods 1 to PERIODS - 2 and the auto-zero that follows each.
         for (k = 1; k < PERIODS - 1; k = k + 1) begin
             // eight pin edges a period, none twice
-            check(edges[k] == 8, "pin edges", k, edges[k], 8);
+            check_count("pin edges", k, edges[k], 8);
 
             // slot times
             check_slot("PHI_AZ falls", k, az_fall[k], 2);
@@ -145,10 +158,14 @@ module tb_phasegen;
             check_slot("STROBE falls", k + 1, strobe_fall[k + 1], 0);
             check_slot("PHI_AZ rises", k + 1, az_rise[k + 1], 0);
             check_slot("PHI_AZD rises", k + 1, azd_rise[k + 1], 0);
-            check(strobe_rise[k] - strobe_rise[k - 1] == PERIOD, "STROBE period", k,
-                  strobe_rise[k] - strobe_rise[k - 1], PERIOD);
-            check(az_fall[k] - az_fall[k - 1] == PERIOD, "PHI_AZ period", k,
-                  az_fall[k] - az_fall[k - 1], PERIOD);
+            check_period("PHI_AZ falls", k, az_fall[k], az_fall[k - 1]);
+            check_period("PHI_AZD falls", k, azd_fall[k], azd_fall[k - 1]);
+            check_period("PHI_SMP rises", k, smp_rise[k], smp_rise[k - 1]);
+            check_period("STROBE rises", k, strobe_rise[k], strobe_rise[k - 1]);
+            check_period("PHI_SMP falls", k + 1, smp_fall[k + 1], smp_fall[k]);
+            check_period("STROBE falls", k + 1, strobe_fall[k + 1], strobe_fall[k]);
+            check_period("PHI_AZ rises", k + 1, az_rise[k + 1], az_rise[k]);
+            check_period("PHI_AZD rises", k + 1, azd_rise[k + 1], azd_rise[k]);
 
             // least gaps at the pins
             check_gap("gap_order, PHI_AZ to PHI_AZD falling", k, az_fall[k], azd_fall[k], LEAST_ORDER);
@@ -159,22 +176,17 @@ module tb_phasegen;
             check_gap("STROBE after PHI_SMP", k, smp_rise[k], strobe_rise[k], LEAST_STROBE);
 
             // edge order
-            check(strobe_rise[k] < strobe_fall[k + 1] && strobe_fall[k + 1] <= smp_fall[k + 1],
-                  "STROBE falls before PHI_SMP", k, strobe_fall[k + 1], smp_fall[k + 1]);
-            check(az_rise[k + 1] < azd_rise[k + 1], "PHI_AZ rises before PHI_AZD", k,
-                  az_rise[k + 1], azd_rise[k + 1]);
+            check_order("STROBE rises before it falls", k, strobe_rise[k], strobe_fall[k + 1], 1);
+            check_order("STROBE falls no later than PHI_SMP", k, strobe_fall[k + 1], smp_fall[k + 1], 0);
+            check_order("PHI_AZ rises before PHI_AZD", k, az_rise[k + 1], azd_rise[k + 1], 1);
 
             // capture at the slot-1 edge of the next period, after the decision, before the next STROBE
-            check(captures[k + 1] == 1, "capture edges", k + 1, captures[k + 1], 1);
+            check_count("capture edges", k + 1, captures[k + 1], 1);
             check_slot("capture", k + 1, capture_time[k + 1], 1);
-            check(capture_time[k + 1] - strobe_rise[k] > DECISION, "capture after the decision", k,
-                  capture_time[k + 1] - strobe_rise[k], DECISION);
-            check(capture_time[k + 1] < strobe_rise[k + 1], "capture before the next STROBE", k,
-                  capture_time[k + 1], strobe_rise[k + 1]);
-            check(capture_time[k + 1] > strobe_fall[k + 1], "capture after STROBE falls", k,
-                  capture_time[k + 1], strobe_fall[k + 1]);
-            check(capture_value[k + 1] == (k % 2 == 0), "captured decision", k,
-                  capture_value[k + 1], (k % 2 == 0));
+            check_order("decision before the capture", k, strobe_rise[k] + DECISION, capture_time[k + 1], 1);
+            check_order("capture before the next STROBE", k, capture_time[k + 1], strobe_rise[k + 1], 1);
+            check_order("STROBE falls before the capture", k, strobe_fall[k + 1], capture_time[k + 1], 1);
+            check_count("captured decision", k, capture_value[k + 1], k % 2 == 0);
         end
 
         $display("tb_phasegen: %0d passed, %0d failed", passed, failed);

@@ -540,22 +540,110 @@ side by side without the comparator, outside CI.
 the rise and the fall of each phase pin in periods 1 and 2, and the two capture edges after 50 ns, to
 each other within 20 ps. The largest difference is 1.1 ps. Copies of the Verilog with PHI_AZ and
 PHI_AZD swapped in the port list, which ``d_cosim`` maps by order, and with ``GAP_SMP`` doubled are
-built and fail it by 100 to 500 ps and by 1 ns. ``EDGE_TABLE_RUN``
+built and fail it by 100 to 500 ps and by 1 ns.
 
-EDGE_TABLE
+The edges below are those of period 1 at tt and 27 C on the schematic, at half the supply and from the
+start of the period, in the two tran benches of the signoff run of the CI run on commit CI_COMMIT. The
+gate columns are the outputs of ``floz_clkbuf``, as in "Phase timing". Both generators take the master
+clock from the same pulse through ``adc_bridge``, and in both runs STROBE rises in period 2 14.5 ps
+later than a whole period after its rise in period 1. The stand-in of ``tests/py/test_tran_bench.py``
+shows the same at the bench's 150 ps step. We did not trace it further.
+
+.. list-table::
+   :header-rows: 1
+
+   * - edge
+     - pin, XSPICE (ns)
+     - pin, Verilog (ns)
+     - gate, XSPICE (ns)
+     - gate, Verilog (ns)
+   * - PHI_AZ rises
+     - 1.3527
+     - 1.3530
+     - 1.5902
+     - 1.5906
+   * - PHI_AZ falls
+     - 12.9527
+     - 12.9530
+     - 13.2341
+     - 13.2339
+   * - PHI_AZD rises
+     - 1.4527
+     - 1.4530
+     - 1.6905
+     - 1.6907
+   * - PHI_AZD falls
+     - 13.4527
+     - 13.4530
+     - 13.7387
+     - 13.7396
+   * - PHI_SMP rises
+     - 14.4527
+     - 14.4530
+     - 14.6896
+     - 14.6899
+   * - PHI_SMP falls
+     - 25.3527
+     - 25.3530
+     - 25.6391
+     - 25.6394
+   * - STROBE rises
+     - 19.1027
+     - 19.1030
+     - 19.3342
+     - 19.3343
+   * - STROBE falls
+     - 25.3527
+     - 25.3530
+     - 25.6101
+     - 25.6105
+   * - PHI_AZ complement falls
+     - -
+     - -
+     - 1.5714
+     - 1.5716
+   * - PHI_AZ complement rises
+     - -
+     - -
+     - 13.1990
+     - 13.1993
+   * - PHI_AZD complement falls
+     - -
+     - -
+     - 1.6721
+     - 1.6723
+   * - PHI_AZD complement rises
+     - -
+     - -
+     - 13.6911
+     - 13.6918
+   * - PHI_SMP complement falls
+     - -
+     - -
+     - 14.6720
+     - 14.6722
+   * - PHI_SMP complement rises
+     - -
+     - -
+     - 25.5910
+     - 25.5912
 
 ``tran_cosim`` carries two rows of its own at the 15 points of the non-overlap row, held on the
 schematic while ``floz_azcomp`` has no layout. COSIM_ROWS
 
-COSIM_COST
+One run of each tran bench at tt and 27 C on the schematic, three times each on one core of a machine
+busy with a CI run, took 8.0 to 8.4 s with the XSPICE generator and 7.5 to 8.1 s with the Verilog
+one. The comparator's transistors take nearly all of a run, and ``d_cosim`` adds nothing that these
+runs can resolve. Building the library takes about 13 s with two jobs, once in ``make test`` and
+once in the copy of the planted fault.
 
 The Icarus bench drives the master clock and an OUTP that alternates each period, records every pin
-edge, and checks periods 1 to 5 from the Verilog alone, 120 checks in all. Each edge must lie in its
-slot and each phase must repeat every 25 ns. Each gap must keep its least value of the port table
-(0.5, 1.0 and 1.0 ns, and 4.5 ns from PHI_SMP to STROBE), the edges must come in order, and the capture
-must fall in slot 1 of the next period, after STROBE has fallen and before the next STROBE, and take
-the decision that OUTP showed 6 ns after STROBE. It prints one line for each failed check and
-``tb_phasegen: N passed, N failed``, and stops with ``$fatal`` on any failure.
+edge, and checks periods 1 to 5 from the Verilog alone, 155 checks in all. Each edge must lie in its
+slot and repeat 25 ns after the same edge of the period before. Each gap must keep its least value of
+the port table (0.5, 1.0 and 1.0 ns, and 4.5 ns from PHI_SMP to STROBE), the edges must come in order,
+and the capture must fall in slot 1 of the next period, after STROBE has fallen and before the next
+STROBE, and take the decision that OUTP showed 6 ns after STROBE. It prints one line for each failed
+check and ``tb_phasegen: N passed, N failed``, and stops with ``$fatal`` on any failure.
 ``tests/py/test_icarus_bench.py`` makes it fail on each gap 1 ps below its least value, on a STROBE
 4.499 ns after PHI_SMP, on the swapped pair, on a capture in slot 2, and on a missing, cut or renamed
 module, and pass at the least values.

@@ -154,18 +154,26 @@ proc floz::check::deck {body cell} {
     return "$title\n[floz::ngspice::header tt 27].param vdd=3.3\n.include $cell\n$rest\n"
 }
 
-# A bench's relative .include lines name files in benches/, where signoff looks for them too
-proc floz::check::resolve_includes {body bench} {
+# A bench's relative .include lines name files in benches/, where signoff looks for them too. Read
+# them in place, as signoff does, so that the deck's checks see the included .control block.
+proc floz::check::resolve_includes {body bench {folder ""} {seen {}}} {
+    if {$folder eq ""} {
+        set folder [floz::path benches]
+    }
     set lines {}
     foreach line [split $body \n] {
         if {[regexp -nocase {^\s*\.include\s+(\S+)\s*$} $line -> name]} {
             set name [string trim $name {"'}]
             if {[file pathtype $name] eq "relative"} {
-                set path [floz::path benches $name]
+                set path [file join $folder $name]
                 if {![file isfile $path]} {
                     floz::fail "benches/$bench.sp: .include $name: no such file in benches/"
                 }
-                set line ".include $path"
+                if {$path in $seen} {
+                    floz::fail "benches/$bench.sp: .include $name: the file includes itself"
+                }
+                set text [string trimright [floz::read_file $path] \n]
+                set line [resolve_includes $text $bench $folder [linsert $seen end $path]]
             }
         }
         lappend lines $line

@@ -11,7 +11,7 @@ import spice
 ROOT = spice.ROOT
 VERILOG = os.path.join(ROOT, "digital", "phasegen.v")
 PATCH = os.path.join(ROOT, "tests", "faults", "no_nonoverlap_verilog.patch")
-CHECKS = 120
+CHECKS = 155
 
 
 def verilog():

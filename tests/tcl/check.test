@@ -257,9 +257,15 @@ test tran-run-no-delay {a tran run that prints no delay_ns fails as floz check r
 } -match glob -result {FLOZ {*check_tran/run.log: expected figures not printed: delay_ns}}
 
 # Relative includes of a bench
-test include-relative {a relative include names the file in benches/} -body {
+test include-relative {a relative include is read in place from benches/} -body {
     floz::check::resolve_includes "title\n.include phasegen.sp\nr1 a 0 1k" tran
-} -result "title\n.include [file join $top benches phasegen.sp]\nr1 a 0 1k"
+} -result "title\n[string trimright [floz::read_file [file join $top benches phasegen.sp]] \n]\nr1 a 0 1k"
+
+test include-nested {the tran bench's shared part, with its .control block, is read in too} -body {
+    set deck [floz::check::resolve_includes [floz::read_file [file join $top benches tran.sp]] tran]
+    list [regexp -line {^\.include\s+\S+\.sp$} $deck] [floz::ngspice::sets_one_thread $deck] \
+        [regexp -line {^\.subckt phasegen } $deck] [regexp -line {^xdut } $deck]
+} -result {0 1 1 1}
 
 test include-absolute {an absolute include stays as it is} -body {
     floz::check::resolve_includes "title\n.include /nokit/models.spice" tran
@@ -268,5 +274,10 @@ test include-absolute {an absolute include stays as it is} -body {
 test include-missing {a relative include that benches/ lacks fails} -body {
     failure {floz::check::resolve_includes "title\n.include phasegen_missing.sp" tran}
 } -result {FLOZ {benches/tran.sp: .include phasegen_missing.sp: no such file in benches/}}
+
+test include-cycle {a file that includes itself through another fails} -body {
+    failure {floz::check::resolve_includes "title\n.include include_cycle_a.sp" tran \
+        [file join $top tests cases]}
+} -result {FLOZ {benches/tran.sp: .include include_cycle_a.sp: the file includes itself}}
 
 cleanupTests
