@@ -11,6 +11,7 @@ vmaster master 0 pulse(0 1 {slot} 1p 1p {slot/2} {slot})
 amaster [master] [clock] master_in
 
 * counter, gaps and capture in Verilog; make cosim builds the library
+* d_cosim takes the ports in the order of the module's port list.
 aoutp [outp] [outp_d] outp_in
 agenerator [clock outp_d] [az azd smp strobe_d captured_d] generator
 

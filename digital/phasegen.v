@@ -12,6 +12,7 @@ module phasegen #(
     parameter integer GAP_AZ = 1000,    // PHI_SMP falls, PHI_AZ rises
     parameter integer GATE = 100
 ) (
+    // benches/phasegen_cosim.sp connects these in this order
     input wire clock,
     input wire outp,
     output reg phi_az,

@@ -526,7 +526,8 @@ side by side without the comparator, outside CI.
   gave the same edges and 5 ps moved them by 4 ps. OUTP's bridge takes one gate, as in the XSPICE
   generator.
 * Verilator counts time in whole ps, the module's time unit, and ``d_cosim`` hands it the SPICE time
-  cut down to that step. Each edge of the Verilog generator comes 0.3 to 1.1 ps after the XSPICE one.
+  cut down to that step. Each pin edge of the Verilog generator comes 0.3 to 1.1 ps after the XSPICE
+  one.
 * At the operating point the outputs of ``d_cosim`` are logic 0, whatever the Verilog's initial
   states, which reach the pins as events one delay after the start. So PHI_AZ and PHI_AZD rise at
   0.15 ns in the cosim run, while the XSPICE generator holds them high from the operating point, and
@@ -543,7 +544,7 @@ PHI_AZD swapped in the port list, which ``d_cosim`` maps by order, and with ``GA
 built and fail it by 100 to 500 ps and by 1 ns.
 
 The edges below are those of period 1 at tt and 27 C on the schematic, at half the supply and from the
-start of the period, in the two tran benches of the signoff run of the CI run on commit CI_COMMIT. The
+start of the period, in the two tran benches of the signoff run of the CI run on commit 24fc7dd. The
 gate columns are the outputs of ``floz_clkbuf``, as in "Phase timing". Both generators take the master
 clock from the same pulse through ``adc_bridge``, and in both runs STROBE rises in period 2 14.5 ps
 later than a whole period after its rise in period 1. The stand-in of ``tests/py/test_tran_bench.py``
@@ -629,7 +630,28 @@ shows the same at the bench's 150 ps step. We did not trace it further.
      - 25.5912
 
 ``tran_cosim`` carries two rows of its own at the 15 points of the non-overlap row, held on the
-schematic while ``floz_azcomp`` has no layout. COSIM_ROWS
+schematic while ``floz_azcomp`` has no layout. In the signoff run of the CI run on commit 24fc7dd both
+held at every point. The non-overlap with the Verilog generator differs from the XSPICE one's by at
+most 1.4 ps at any of the 15 points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt, 27 C
+     - worst, where
+     - the same with the XSPICE generator
+   * - nonoverlap_cosim
+     - at least 0.5 ns
+     - 0.6957 ns
+     - 0.6085 ns, sf, 125 C
+     - 0.6964 ns and 0.6071 ns, sf, 125 C (``nonoverlap``)
+   * - bad_decisions_cosim
+     - at most 0
+     - 0
+     - 0 at all 15 points
+     - 0 at all 15 points (``cycle_decisions``)
 
 One run of each tran bench at tt and 27 C on the schematic, three times each on one core of a machine
 busy with a CI run, took 8.0 to 8.4 s with the XSPICE generator and 7.5 to 8.1 s with the Verilog
@@ -1868,12 +1890,25 @@ typical one.
 Run time
 ~~~~~~~~
 
-We ran ``.ci/run`` on fresh clones with an empty HOME, next to a copy of shared/. On commit 9111c67,
-pinned to two cores (``taskset -c 0,1``, while another run used the other six), it passed with 736
-tests passed and none failed and ``SIGNOFF OPEN``, and took 48 minutes 22 seconds with the installs.
-``make test`` took 2893 s. The tables took 215 s cold, the Tcl tests 215 s, the Python tests 133 s,
-the whole ``signoff run`` 2202 s and ``floz check`` 115 s. Inside the sign-off, the spec check took
-1616 s, the faults check 584 s, pex 21 s, drc 12 s and lvs 3 s. Commit 64fd572, which changes only
+With the Verilog phase generator, we ran ``.ci/run`` on a fresh clone of commit 24fc7dd with an empty
+HOME, next to a copy of shared/ and pinned to two cores (``taskset -c 0,1``) while the other six did
+lighter work. It passed with 769 tests passed and none failed and ``SIGNOFF OPEN``, and took 41 minutes
+44 seconds with the installs. ``make test`` took 2496 s. The tables took 194 s cold, ``floz size`` 9 s,
+``make cosim`` 11 s, the Icarus bench under a second, the Python tests 157 s, the whole ``signoff run``
+1836 s and ``floz check`` 123 s. Inside the sign-off, the spec check took 1166 s, the faults check
+656 s, pex 15 s, drc 6 s and lvs 5 s. The new parts add the 15 runs of ``tran_cosim``, the fault
+``no_nonoverlap_verilog`` (a build and 15 runs), and about 30 s of Python tests, which build two
+changed copies of the library and run four tran benches. A first run, on commit 0654c2b, failed because
+``floz check`` did not yet read the tran bench's shared part. Its two cores shared the machine with
+unpinned simulations, and its ``make test`` took 2894 s with 1685 s in the spec check, so these times
+move by about a third with the load of the machine.
+
+Before it, we ran ``.ci/run`` on fresh clones with an empty HOME, next to a copy of shared/. On commit
+9111c67, pinned to two cores (``taskset -c 0,1``, while another run used the other six), it passed with
+736 tests passed and none failed and ``SIGNOFF OPEN``, and took 48 minutes 22 seconds with the
+installs. ``make test`` took 2893 s. The tables took 215 s cold, the Tcl tests 215 s, the Python tests
+133 s, the whole ``signoff run`` 2202 s and ``floz check`` 115 s. Inside the sign-off, the spec check
+took 1616 s, the faults check 584 s, pex 21 s, drc 12 s and lvs 3 s. Commit 64fd572, which changes only
 a comment and these notes, passed the same way on six cores in 1627 s of ``make test``.
 
 The offset rows need 200 runs (40 samples at five points), and the fault ``az_cap_tenth`` 40 more.

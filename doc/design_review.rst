@@ -472,9 +472,9 @@ These came from ``digital/phasegen.v`` through ``d_cosim``, its Icarus bench and
        of PHI_AZD and the rise of PHI_SMP at the pins, as ``no_nonoverlap`` does in the XSPICE
        generator (G4). By hand the gap at the gates becomes -0.19 to -0.05 ns, an overlap at every
        point, and the Icarus bench reads 200 ps against the least 1000 ps in each of its five periods.
-     - None needed. A faults run of signoff outside CI, on the tree of this change with only these two
-       entries, caught ``no_nonoverlap_verilog`` on the schematic item of ``nonoverlap_cosim`` at -0.213
-       to -0.046 ns over the 15 points, and ``no_nonoverlap_icarus`` with 5 of 120 checks failed, each
-       gap at 200 ps.
+     - None needed. The faults check of the CI run on commit 24fc7dd caught ``no_nonoverlap_verilog``
+       on the schematic item of ``nonoverlap_cosim`` at -0.213 to -0.046 ns over the 15 points (the
+       XSPICE fault in the same run read -0.213 to -0.045 ns), and ``no_nonoverlap_icarus`` with 5 of
+       155 checks failed, each gap at 200 ps.
      - ``no_nonoverlap_verilog`` against ``spec:nonoverlap_cosim``, and ``no_nonoverlap_icarus``, whose
        command ``make icarus`` must print "below its least value".
