@@ -516,8 +516,9 @@ with ``--timing``, which keeps the ``#`` delays, and g++ with Verilator's own fl
 ``-march``. ``vlnggen`` exits 0 when Verilator stops on an error, so the target fails when no library
 is left afterwards. ``make icarus`` runs ``digital/tb_phasegen.v`` on the Verilog alone under Icarus.
 
-Three things part the two generators' edges. We measured each on a deck that runs both generators
-side by side without the comparator, outside CI.
+Three things part the two generators' edges. We measured the first on a deck that runs both
+generators side by side without the comparator, in probes outside CI that the repository does not
+keep, and the other two in the tran benches.
 
 * ``d_cosim`` delays each output by its ``delay`` parameter, 1 ns unless set, and ``adc_bridge`` by
   1 ns unless set. With both defaults each edge of the Verilog generator came 1.998 ns after the
@@ -653,11 +654,12 @@ most 1.4 ps at any of the 15 points.
      - 0 at all 15 points
      - 0 at all 15 points (``cycle_decisions``)
 
-One run of each tran bench at tt and 27 C on the schematic, three times each on one core of a machine
-busy with a CI run, took 8.0 to 8.4 s with the XSPICE generator and 7.5 to 8.1 s with the Verilog
-one. The comparator's transistors take nearly all of a run, and ``d_cosim`` adds nothing that these
-runs can resolve. Building the library takes about 13 s with two jobs, once in ``make test`` and
-once in the copy of the planted fault.
+One run of each tran bench at tt and 27 C on the schematic, on the decks that ``signoff sim`` wrote
+for the tree of commit 0654c2b, three times each on one core of a machine busy with a CI run, took
+8.0 to 8.4 s with the XSPICE generator and 7.5 to 8.1 s with the Verilog one. The comparator's
+transistors take nearly all of a run, and ``d_cosim`` adds nothing that these runs can resolve.
+Building the library took 11 s with two jobs in the CI run on commit 24fc7dd. It is built once in
+``make test`` and once in the copy of the planted fault.
 
 The Icarus bench drives the master clock and an OUTP that alternates each period, records every pin
 edge, and checks periods 1 to 5 from the Verilog alone, 155 checks in all. Each edge must lie in its

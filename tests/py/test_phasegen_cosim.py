@@ -49,7 +49,10 @@ def deck(bench, library=LIBRARY):
     return text.replace("$ROOT/build/cosim/phasegen.so", library)
 
 
-def edges_of(bench, library=LIBRARY):
+def edges_of(bench, library=LIBRARY, clean=True):
+    """The figures of a run; a reference run with an ngspice error fails, a broken copy may have one."""
+    if clean:
+        return spice.run(deck(bench, library), 300)
     code, output = spice.execute(deck(bench, library), 300)
     return spice.figures_of(output)
 
@@ -88,7 +91,7 @@ def doubled_gap():
 def mutant_edges(make_text):
     folder = tempfile.mkdtemp(prefix="floz_cosim_")
     try:
-        return edges_of("tran_cosim.sp", build(make_text(), folder))
+        return edges_of("tran_cosim.sp", build(make_text(), folder), clean=False)
     finally:
         shutil.rmtree(folder, ignore_errors=True)
 
