@@ -1,6 +1,6 @@
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS = floz_preamp floz_latch floz_switches floz_caps floz_clkbuf floz_azcomp
-DRAWN = floz_preamp
+DRAWN = floz_preamp floz_latch floz_switches floz_clkbuf
 SPEC = specs/azcomp.tcl
 PHASEGEN = digital/phasegen.v
 COSIM = build/cosim
@@ -25,7 +25,7 @@ check:
 
 layout: $(DRAWN:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/%.tcl cells/%.spice layout/netlist_sizes.tcl
+build/gds/%.gds: layout/%.tcl cells/%.spice layout/floz_layout.tcl layout/netlist_sizes.tcl
 	$(MAGIC) $< </dev/null
 
 # the Verilog phase generator as a d_cosim library, built by ngspice's vlnggen with Verilator

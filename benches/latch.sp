@@ -34,17 +34,25 @@ let hi = 60m
 let ends_ok = 0
 let undecided = 0
 let found = 0
-let dvth_first = 0
-let dvth_last = 0
+let held_first = 0
+let held_last = 0
+
+* Mismatch is drawn once a run, so LN - LP 100 ps into a decision at zero input must come out the
+* same before and after the search. The device names of an extracted netlist differ from the
+* schematic's, so no device is probed.
+alterparam vid = 0
+reset
+tran 20p 1.2n
+let held = v(xdut.ln)-v(xdut.lp)
+meas tran held_first_v find held at=1.15n
+let held_first = held_first_v
 
 * trip point, one strobe cycle a step
-* The decision is read at the end of the strobe pulse. Every step starts from reset, and mismatch
-* is drawn once a run, so XMI1's threshold shift is printed from the first and last run to show it.
+* The decision is read at the end of the strobe pulse. Every step starts from reset.
 alterparam vid = -60m
 reset
 tran 20p 6n
 let half = v(vdd)[0]/2
-let dvth_first = @m.xdut.xmi1.msky130_fd_pr__nfet_g5v0d10v5[delvto]
 let outdiff = v(outp)[length(v(outp))-1]-v(outn)[length(v(outn))-1]
 let ends_ok = outdiff+half lt 0
 alterparam vid = 60m
@@ -84,10 +92,15 @@ if found
 else
   let mid = 1m
 end
+alterparam vid = 0
+reset
+tran 20p 1.2n
+let held = v(xdut.ln)-v(xdut.lp)
+meas tran held_last_v find held at=1.15n
+let held_last = held_last_v
 alterparam vid = $&mid
 reset
 tran 5p 37n
-let dvth_last = @m.xdut.xmi1.msky130_fd_pr__nfet_g5v0d10v5[delvto]
 
 * regeneration time constant
 * The levels sit above the 5 to 10 mV that the input pair integrates before the cross-coupled pair
@@ -135,16 +148,16 @@ else
 end
 
 * offset, if the sample held
-let xmi1_dvth_first_mv = dvth_first*1e3
-let xmi1_dvth_last_mv = dvth_last*1e3
-print xmi1_dvth_first_mv xmi1_dvth_last_mv
+let held_first_mv = held_first*1e3
+let held_last_mv = held_last*1e3
+print held_first_mv held_last_mv
 if found
-  if abs(dvth_last-dvth_first) lt 1e-9
+  if abs(held_last-held_first) lt 1e-9
     let latch_offset_mv = (lo+hi)/2*1e3
     let latch_offset_step_uv = (hi-lo)*1e6
     print latch_offset_mv latch_offset_step_uv
   else
-    echo latch_offset_mv not printed: XMI1 threshold shift changed during the search
+    echo latch_offset_mv not printed: LN - LP at zero input changed during the search, so the sample did
   end
 end
 .endc

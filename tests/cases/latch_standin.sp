@@ -1,6 +1,6 @@
 * behavioural stand-in for floz_latch, for testing the measurements of benches/latch.sp
 .subckt floz_latch INP INN STROBE OUTP OUTN VDD VSS
-.param tau=100p kick=0.5 offset=0 growth=1 delay_plus=0.3n delay_minus=0.3n drift=0 jump=0 swap=0 lift=0 flip_start=0 flip_end=0
+.param tau=100p kick=0.5 offset=0 growth=1 delay_plus=0.3n delay_minus=0.3n jump=0 swap=0 lift=0 flip_start=0 flip_end=0
 
 * regeneration, d = LP - LN, held at jump while STROBE is low
 * d + kick*(vid - offset) grows as exp(t/tau) from the strobe crossing VDD/2.
@@ -22,12 +22,4 @@ bset VSS state i = v(d) > 1 ? 0.6931472p/delay_plus*(1-v(state)) :
 bsign sign VSS v = v(state)*(swap > 0.5 ? -1 : 1)*(time > flip_start && time < flip_end ? -1 : 1)
 boutp OUTP VSS v = v(vdd,vss)/2*(1+v(sign))+lift
 boutn OUTN VSS v = v(vdd,vss)/2*(1-v(sign))+lift
-
-* XMI1 carries only the threshold shift that the bench reads
-XMI1 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 shift={drift*vid}
 .ends floz_latch
-
-.subckt sky130_fd_pr__nfet_g5v0d10v5 d g s b shift=0
-Msky130_fd_pr__nfet_g5v0d10v5 d g s b standin_nmos w=1u l=1u delvto={shift}
-.model standin_nmos nmos level=54 version=4.5
-.ends sky130_fd_pr__nfet_g5v0d10v5

@@ -14,7 +14,7 @@ STANDIN = os.path.join(ROOT, "tests", "cases", "latch_standin.sp")
 
 # stand-in defaults and bench values
 DEFAULTS = {"tau": 100e-12, "kick": 0.5, "offset": 0.0, "growth": 1, "swap": 0,
-            "delay_plus": 0.3e-9, "delay_minus": 0.3e-9, "drift": 0.0, "jump": 0.0,
+            "delay_plus": 0.3e-9, "delay_minus": 0.3e-9, "jump": 0.0,
             "lift": 0.0, "flip_start": 0.0, "flip_end": 0.0}
 VDELAY = 37e-3
 LEVELS = (0.05, 0.15, 0.45)
@@ -24,7 +24,7 @@ STEP_UV = 120e3 / 2 ** 14
 OFFSET = 3.21e-3
 
 
-def simulate(edits=(), **parameters):
+def simulate(edits=(), bench_edits=(), **parameters):
     """Run the bench on the stand-in; return its figures and whether ngspice reported an error."""
     values = dict(DEFAULTS, offset=OFFSET)
     values.update(parameters)
@@ -36,6 +36,9 @@ def simulate(edits=(), **parameters):
         assert old in cell
         cell = cell.replace(old, new)
     deck = spice.bench_with_cell(BENCH, STANDIN).replace(f".include {os.path.abspath(STANDIN)}", cell)
+    for old, new in bench_edits:
+        assert old in deck
+        deck = deck.replace(old, new)
     code, output = spice.execute(deck, 120)
     assert code == 0, output[-3000:]
     figures = spice.figures_of(output)
@@ -76,12 +79,24 @@ def test_trip_point_outside_the_range_is_not_printed(offset):
     assert "latch_offset_mv" not in figures
 
 
-@pytest.mark.parametrize("drift", [0.1, 1e-6])
-def test_changed_threshold_shift_withholds_the_offset(drift):
-    # the stand-in's XMI1 shift follows vid, as a search that drew new mismatch at every step would
-    figures, _ = simulate(drift=drift)
-    assert figures["xmi1_dvth_first_mv"] != figures["xmi1_dvth_last_mv"]
+@pytest.mark.parametrize("change", [1e-3, 1e-6])
+def test_redrawn_sample_withholds_the_offset(change):
+    # The stand-in's offset follows a global parameter that the copy of the bench changes before
+    # the last run at zero input, as a search that drew new mismatch at a reset would.
+    edits = [(f"offset={OFFSET:.12g}", "offset={moved}")]
+    figures, _ = simulate(edits=edits, bench_edits=[
+        (".param vcm = 1.85", f".param vcm = 1.85\n.param moved = {OFFSET:.12g}"),
+        ("alterparam vid = 0\nreset\ntran 20p 1.2n\nlet held = v(xdut.ln)-v(xdut.lp)\nmeas tran held_last_v",
+         f"alterparam moved = {OFFSET + change:.12g}\nalterparam vid = 0\nreset\ntran 20p 1.2n\n"
+         "let held = v(xdut.ln)-v(xdut.lp)\nmeas tran held_last_v")])
+    assert figures["held_first_mv"] != figures["held_last_mv"]
     assert "latch_offset_mv" not in figures
+
+
+def test_held_sample_prints_the_offset():
+    figures, _ = simulate()
+    assert figures["held_first_mv"] == figures["held_last_mv"]
+    assert "latch_offset_mv" in figures
 
 
 def test_grid_point_trip_is_undecided():

@@ -13,8 +13,8 @@ STAND_IN = os.path.join(ROOT, "tests", "cases", "switches_resistors.sp")
 VDD = 3.3
 
 # the bench's two sweeps
-INPUT_VOLTS = np.arange(501) * 0.002 * VDD
-FEEDBACK_VOLTS = 1.3 + np.arange(221) * 0.005
+INPUT_VOLTS = np.arange(101) * 0.01 * VDD
+FEEDBACK_VOLTS = 1.3 + np.arange(56) * 0.02
 INPUT_GATES = ("sa", "da", "ss", "ds")
 FEEDBACK_GATES = ("fp", "fm", "eq")
 INPUT_FIGURES = {"ron_sa_ohm", "ron_da_ohm", "ron_ss_ohm", "ron_ds_ohm",
@@ -77,7 +77,7 @@ def test_input_worst_and_its_voltage(values):
 @pytest.mark.parametrize("values", [
     {"fp_slope": 50},
     {"fm_r": 600, "fm_slope": -60},
-    {"eq_r": 700, "eq_curve": -40, "eq_peak": 1.85},
+    {"eq_r": 700, "eq_curve": -40, "eq_peak": 1.861},
     {"fp_r": 420, "fp_slope": 40, "eq_r": 560, "eq_slope": -20},
     {"fp_r": 420, "fp_slope": 40, "eq_r": 540, "eq_slope": -20},
 ])
