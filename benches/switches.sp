@@ -31,11 +31,11 @@ vxeq neq fb {drive}
 .control
 set num_threads=1
 
-* Steps of 1 % of the supply and 20 mV keep a run of the extracted cell, with its resistor network,
-* near half a minute; the worst on-resistance moved by 0.04 % against steps of 0.2 % and 5 mV.
+* Steps of 2 % of the supply and 50 mV keep a run of the extracted cell, with its resistor network,
+* near 20 s; the worst on-resistance moved by 0.2 % against steps of 0.2 % and 5 mV.
 
 * input gates
-dc vfraction 0 1 0.01
+dc vfraction 0 1 0.02
 let gsa = -i(vxsa)/(v(nsa)-v(in))
 let gda = -i(vxda)/(v(nda)-v(in))
 let gss = -i(vxss)/(v(nss)-v(in))
@@ -63,7 +63,7 @@ else
 end
 
 * feedback and reset gates
-dc vfb 1.3 2.4 0.02
+dc vfb 1.3 2.4 0.05
 let gfp = -i(vxfp)/(v(nfp)-v(fb))
 let gfm = -i(vxfm)/(v(nfm)-v(fb))
 let geq = -i(vxeq)/(v(neq)-v(fb))

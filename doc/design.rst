@@ -338,8 +338,11 @@ check is not independent of the bench, and it would not notice a change of the l
 
 ``benches/latch.sp`` drives the latch alone at a common mode of 1.85 V with 10 fF on each output. A
 14-step bisection between -60 and +60 mV, one strobe cycle a step with ``alterparam`` and ``reset``,
-finds the trip point to 7.3 uV and prints ``latch_offset_mv``. It prints the threshold shift of XMI1 at
-the first and last steps and withholds the offset if they differ. The time constant comes from the
+finds the trip point to 7.3 uV and prints ``latch_offset_mv``. Before and after the search it runs
+100 ps of a decision at zero input and prints LN - LP, and it withholds the offset if the two differ,
+since a mismatch sample drawn anew at a reset would move them. The bench first read the threshold
+shift of XMI1 itself, but the extracted netlist names its devices otherwise, and the probe stopped
+every run. The time constant comes from the
 growth of LN - LP from 50 to 450 mV at 1 mV above the trip point, and the delay from STROBE at half the
 supply to the rising output at +37 mV and -37 mV. ``.option reltol=1e-4`` is set because at the default
 tolerance the trip point moved by up to 0.3 mV with the time step.
@@ -440,7 +443,7 @@ block needs them because its buffers take part of each gap. With 1.0 ns at the p
 non-overlap at the switch gates is 0.607 ns at sf and 125 C, so the schematic needs 0.89 ns there to
 keep its 0.5 ns. We state 1.0 ns, which leaves 0.11 ns for the wiring of the layout that is still to
 come. ``gap_order`` is 0.5 ns. With it the feedback gates are fully off at least 0.19 ns (ss, 125 C)
-before the input gates start to open, which the stretch row ``az_order`` holds at every point.
+before the input gates start to open, which the row ``az_order`` holds at every point.
 
 A first generator delayed PHI_AZD by ``gap_order`` on both edges. The auto-zero after a full-scale
 compare then started with a+ and a- floating for 0.5 ns while the RESET pulse equalized g+ and g-, and
@@ -956,15 +959,16 @@ a later change, and the row stays pending with its figures.
 Rows of the cells
 -----------------
 
-signoff fails any row of a cell that has no layout yet ("has no layout yet"), and the locked pending
-list takes no new row. The rows of the latch, the switches, the capacitors, the phase buffers and the
-top therefore stand in ``signoff/azcomp.toml`` as stretch rows. signoff measures them on the schematic
-at every corner and temperature and prints them, but they gate nothing until their cells are drawn. The
-``floz:cell`` rows of ``signoff/pending`` name those that are not met. Each limit comes from the budget
-under "The comparator".
+Every row of the cells is binding. The rows of the latch, the switches and the phase buffers are
+measured on their extracted netlists, as the next section gives. A row of a cell with no layout yet,
+the capacitors or the top, fails in signoff ("no layout yet") and stands in ``signoff/pending`` as
+``azcomp:spec:ROW``, which the locked list takes as a narrowing of ``azcomp:spec``. Where the schematic
+misses too, ``azcomp:spec:ROW/schematic`` stands beside it. Until the layout of the latch and its
+neighbours, these rows were stretch rows on the schematic, because a binding row of an undrawn cell
+was thought to be refused by the lock. Each limit comes from the budget under "The comparator".
 
-The table gives every stretch row of the cells from the signoff run of the CI run on commit 155a0d2, on
-the schematic at the five corners and three temperatures. ``latch_offset`` is the sigma of 40 mismatch
+The table gives every row of the cells on the schematic from the signoff run of the CI run on commit
+155a0d2, at the five corners and three temperatures. ``latch_offset`` is the sigma of 40 mismatch
 samples at tt and 27 C only. The rows of the top, ``az_recovery`` to ``az_order``, take their figures
 from ``benches/tran.sp``.
 
@@ -1066,6 +1070,217 @@ the former six-cycle bench, whose edges took 0.1 ns and whose STROBE fell 1.25 n
 worst was 199 uV. We have not traced which of the differences adds the 33 uV. The equalizing pulse and the common-mode recovery after a
 full-scale input are the open part of case C2. ``caz`` reads the same at
 the three temperatures of a corner, 0.875 pF at ff, 1.134 pF at ss and 1.000 pF at the other three.
+
+Layout of the latch, the switches and the phase buffers
+-------------------------------------------------------
+
+Every cell generator sources ``layout/floz_layout.tcl``, which holds what the cells share: device
+units from the kit's generators, metal2 straps over the contacts and gates, row and column plans,
+tap rings and lines, the router (a metal3 drop from each strap to a metal4 trunk of its net), mirror
+images of units and routes, port labels and the GDS. A generator keeps only its cell's floorplan and
+routing order. ``floz_preamp.tcl`` went from 1163 to 228 lines, and a KLayout XOR of its GDS before
+and after the move was empty on every layer, with the same eight labels. Three routing jobs came with
+the new cells. A ``symmetric`` job routes a net that is its own image (STROBE, TAIL and the supplies
+of the latch) with every drop's image on the same trunk. A ``pair`` job with shifts lets the image's
+trunk run at another height, because two nets that both cross the axis cannot be exact images, as
+their trunks would meet on it. An ``alike`` job routes two nets whose straps are near images but not
+exact ones, as in the phase buffers. ``tests/tcl/layout.test`` holds the pair placer to its finger
+patterns, refuses a wrong finger count, a pitch off the grid and a pair whose devices are not images,
+and checks the split about the axis and the distance kept between net groups, the larger one in both
+orders.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - size
+     - area
+   * - floz_preamp
+     - 35.07 x 95.31 um
+     - 3343 um2
+   * - floz_latch
+     - 62.17 x 41.99 um
+     - 2611 um2
+   * - floz_switches
+     - 53.77 x 21.85 um
+     - 1175 um2
+   * - floz_clkbuf
+     - 53.37 x 27.83 um
+     - 1485 um2
+
+The four cells take 8613 um2 of the 15000 um2 that the area row allows the whole block, which still
+has the capacitors, the wiring between the cells and the guard ring to come.
+
+The latch
+~~~~~~~~~
+
+The latch is drawn as a left half and its mirror image about a vertical axis, with the nets of each
+pair swapped (INP and INN, XP and XN, LP and LN, LNI and LPI, LNB and LPB, OUTP and OUTN, S1 and S2).
+From the bottom, the tail XMT stands on the axis in four fingers of 3.4 um. The input pair follows,
+one finger of 3.4 um of each device in each half on a shared TAIL contact, so that the row reads
+A B A B, interdigitated, with a VSS dummy at each end. A p-tap line runs above it, for Magic's
+latch-up rule. The cross-coupled nmos come next, each device split in two 1.5 um halves in the same
+A B A B order between VSS dummies, with the first buffer nmos at the row ends. Inside the n-well, the
+cross-coupled pmos share a VDD contact in the same pattern between VDD dummies, with the reset
+devices and the first buffer pmos beside them, and a second row holds the second buffers and the
+NAND pmos. The NAND nmos stand above the well. Each inverter's nmos and pmos thus sit on either side
+of a well edge.
+
+Every pair of nets is routed as images. XP and XN, LP and LN, and the other pairs cross the axis,
+so their trunks run one or two tracks apart and only their drops are exact images. STROBE, TAIL, VDD
+and VSS are routed as their own images. The first draw routed these four freely, and its extracted
+latch decided the same way at +60 and -60 mV, out of the bisection's range. With STROBE symmetric
+the offset at tt and 27 C read 43.8 mV, and LN then carried 2.2 fF more to VDD than LP. Scaling that
+capacitance down alone moved the offset to 15.1 mV, so the latch's regeneration nodes are sensitive
+to about 13 mV a femtofarad. With all four symmetric the offset reads -4.30 to -0.01 mV over the
+15 points of the CI run on commit 8e1ba40, and its 40 samples have a mean of -3.50 mV. The row ``latch_offset`` holds the sigma of the 40 samples,
+which does not see this mean. The top's offset rows will, divided by the preamplifier's gain at
+strobe. The straps of the pair halves and of the reset devices reach 1.4 and 2.0 um past their
+units, because these narrow units carry five and three nets.
+
+The latch is extracted without resistance (``parasitics = "c"`` in ``signoff/azcomp.toml``). One run
+of ``benches/latch.sp`` at tt and 27 C took 76 s on the RC netlist and 12 s on the C-only one, with
+a time constant of 138.1 against 132.5 ps, a delay of 1.401 against 1.332 ns and an offset of -3.32
+against -2.92 mV. The row needs 55 runs.
+
+The switches
+~~~~~~~~~~~~
+
+Each transmission gate's nmos stands under its pmos, with straps as wide as the pmos, so that the two
+halves of a gate drop to the same trunks. From the left, the row holds XSS, XSA, the feedback gate
+XFP, the equalizer in two halves, XFM, XDA and XDS. The dummy side (XDA and XDS) is the exact image of
+the signal side, with the same devices at mirrored places and the same strap heights, and only its
+PHI_SMP gate's source goes to INN where the signal side's goes to INP. AP and AM, and OM and OP, are
+routed as exact images. The feedback gates put g+ and g- on the strap away from their PHI_AZ gate
+strap. The equalizer is split about the axis into two images with g+ and g- swapped, so that GP and
+GM route as images as well, their trunks one track apart. Its nmos keeps three fingers in each half at
+2.5 um. After extraction GP carries 28.1 fF of wiring and GM 27.8 fF, and AP 25.8 fF against 25.7 fF
+on AM.
+
+GP and GM keep 3.0 um on metal3 and metal4 from every phase line (``keep_apart``), the most that
+routes, since one feedback unit holds a GP drop and a PHI_AZ drop. Closer approaches remain where the
+devices set them. Inside the equalizer the GP and GM straps sit 0.14 um from the RESET strap
+(0.185 um from RESET_B in the pmos), at the ends of the equalizer's pmos straps they come within
+0.44 um of the neighbouring PHI_AZ_B strap, and each of their drops crosses the PHI_AZ, PHI_AZD and
+PHI_SMP trunks once. The same holds for GP and GM alike, and each sees 1.2 fF from PHI_AZ.
+
+The extracted switches, with their resistor network, took 139 s a run of ``benches/switches.sp`` at
+its former steps of 0.2 % of the supply and 5 mV, so the bench now sweeps in steps of 2 % and 50 mV
+(19 s a run). The worst on-resistance at tt and 27 C moved by 0.2 %. The wiring adds about 76 Ohm to
+each gate's 469 Ohm at tt and 27 C.
+
+The phase buffers
+~~~~~~~~~~~~~~~~~
+
+The buffers are drawn in two tiers of one frame. The lower tier holds the slices of PHI_AZ, PHI_AZD
+and PHI_SMP side by side, nmos below the well and pmos in it, each slice ordered inverter 2, inverter
+1, gate and inverter 3. The upper tier holds the strobe buffer, the delay chain and the reset slice,
+pmos in the well and nmos above it, centred on the NAND. Each device sits in a slot of a fixed width,
+and a slot and its image in a slice have one width, so that the straps of the true and complement
+paths sit at mirrored places although their devices differ. The third inverters (8.6 um and 4.3 um)
+are drawn in two fingers each. Each phase and its complement are routed as an ``alike`` pair with
+their trunks at one height, the complement's drops at the free columns nearest the true path's
+images. The generator prints the metal3 and metal4 length of each pair.
+
+.. list-table::
+   :header-rows: 1
+
+   * - nets
+     - true, complement
+   * - AZ, AZ_B and SMP, SMP_B and RESET_B, RESET
+     - 6.5 um, 6.5 um
+   * - AZD, AZD_B
+     - 7.8 um, 7.8 um
+   * - AZ_N, AZ_B_N and the same of AZD and SMP
+     - 11.2 um, 12.9 um
+   * - RESET_M, RESET_T
+     - 11.2 um, 12.6 um
+
+Rows after extraction
+~~~~~~~~~~~~~~~~~~~~~
+
+The table gives the worst figure of each row on the schematic, from the CI run on commit 155a0d2, and
+on the extracted netlists, from the signoff run of the CI run on commit 8e1ba40, at the five corners
+and three temperatures (``latch_offset``: sigma of 40 samples at tt and 27 C).
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - schematic, worst
+     - extracted, worst
+     - result
+   * - latch_tau
+     - at most 650 ps
+     - 68.4 ps, ss, 125 C
+     - 178.4 ps, ss, 125 C
+     - met
+   * - latch_delay
+     - at most 3 ns
+     - 0.770 ns, ss, 125 C
+     - 1.753 ns, ss, 125 C
+     - met
+   * - latch_offset
+     - sigma at most 10.4 mV
+     - 9.68 mV
+     - 9.25 mV (mean -3.50 mV)
+     - met
+   * - switch_ron_input
+     - at most 714 Ohm
+     - 572 Ohm, ss, 125 C
+     - 649 Ohm, ss, 125 C
+     - met
+   * - switch_ron_feedback
+     - at most 714 Ohm
+     - 572 Ohm, ss, 125 C
+     - 641 Ohm, ss, 125 C
+     - met
+   * - clkbuf_edge
+     - at most 0.5 ns
+     - 0.317 ns, ss, 125 C
+     - 0.674 ns, ss, 125 C
+     - missed at 12 points
+   * - clkbuf_skew
+     - at most 100 ps
+     - 39.2 ps, fs, 125 C
+     - 79.8 ps, fs, 125 C
+     - met
+   * - reset_pulse
+     - 0.3 to 2 ns
+     - 0.504 ns, ff, -40 C
+     - 0.844 ns, ff, -40 C (1.410 ns at ss, 125 C)
+     - met
+   * - reset_skew
+     - at most 100 ps
+     - 74.8 ps, ss, 125 C
+     - 101.4 ps, fs, 125 C
+     - missed at 2 points
+   * - clkbuf_current
+     - at most 130 uA
+     - 87.3 uA, ff, 125 C
+     - 138.5 uA, ff, 125 C
+     - missed at 6 points
+
+The three misses are in the buffers and come from the wiring. The slowest edge is STB's rise at the
+latch, 0.546 ns at tt and 27 C, where the schematic's slowest edge was 0.252 ns. The latch's STROBE net carries
+26 fF of wiring and each phase line of the switches 12 to 19 fF, where the sizing allows 10 fF a
+net (``clock_wiring`` in ``specs/azcomp.tcl``). The same wiring raises the buffers' current. The
+reset skew misses at fs and ss at 125 C, where the first stage of RESET_B, a 1 um and 2 um inverter,
+drives about 5.5 fF of wiring more slowly than the always-on gate of the RESET path, about 2 fF of it
+inside the kit's device cells. On an earlier draw, removing RESET_M's extracted capacitance alone cut the skew at ss
+and 125 C to 17 ps. Thinner straps, narrower slots and tighter rings moved it from 116 to 110 ps on
+that draw. The fix is in the sizing, with the wiring of the drawn cells in the loads, which the
+sizing from the limits is to take up. Drawing the tail of the latch in a row of its own, in place of
+a column that stretched its straps across the cell, cut STROBE's wiring from 30.1 to 26.3 fF and
+STB's rise at tt and 27 C from 585 to 546 ps.
+
+After the CI run on commit 8e1ba40, ``benches/clkbuf.sp`` went from a 10 ps to a 25 ps step and
+``benches/switches.sp`` to steps of 2 % of the supply and 50 mV, to bring the CI run back inside its
+hour. In ``signoff sim`` runs at tt and 27 C on the extracted cells the slowest edge moved from
+0.5458 to 0.5464 ns, the
+skew from 65.56 to 64.78 ps, and the worst on-resistances from 545.9 to 544.9 Ohm and from 534.4 to
+533.9 Ohm.
 
 Sizing
 ------
@@ -1625,7 +1840,8 @@ Layout
 
 ``layout/floz_preamp.tcl`` draws the cell in Magic from the kit's device generators and reads W, L, nf
 and m of every device from ``cells/floz_preamp.spice``, so a new sizing redraws it. ``make layout``
-writes ``build/gds/floz_preamp.gds``. The cell is 35.07 um wide and 95.31 um tall.
+writes ``build/gds/floz_preamp.gds`` with the GDS of the other drawn cells. The cell is 35.07 um wide
+and 95.31 um tall.
 
 The input pair sits in the middle in two rows, ABBA over BAAB, with a dummy finger at each row end
 whose drain, gate and source are tied to VSS. The NMOS cascodes and the CMFB devices stand in columns on

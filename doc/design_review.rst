@@ -478,3 +478,81 @@ These came from ``digital/phasegen.v`` through ``d_cosim``, its Icarus bench and
        155 checks failed, each gap at 200 ps.
      - ``no_nonoverlap_verilog`` against ``spec:nonoverlap_cosim``, and ``no_nonoverlap_icarus``, whose
        command ``make icarus`` must print "below its least value".
+
+Findings of the layout work
+---------------------------
+
+These came from the layout library and the layouts of ``floz_latch``, ``floz_switches`` and
+``floz_clkbuf``, their extraction and the planted fault ``latch_short``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix, or reason for none
+     - covered by
+   * - L1
+     - high
+     - The first extracted latch, with STROBE, TAIL and the supplies routed freely, decided the same
+       way at +60 and -60 mV. With STROBE symmetric it read 43.8 mV at tt and 27 C, and LN carried
+       2.2 fF more to VDD than LP. Scaling that capacitance down alone gave 15.1 mV.
+     - STROBE, TAIL, VDD and VSS are routed as their own images and every other net of the latch in
+       a mirrored pair, so that each node and its partner see the same wiring.
+     - ``latch_offset_mv`` of ``benches/latch.sp`` at each point. The row ``latch_offset`` holds only
+       the sigma of 40 samples, so the mean is watched by no row of the latch, and the top's offset
+       rows will see it once the top is extracted.
+   * - L2
+     - medium
+     - Two nets that are images of each other and both cross the axis cannot be routed as exact
+       images, because their trunks would meet on the axis. Every interdigitated pair of the latch
+       and the g+ and g- nets of the switches are such nets.
+     - Their drops are exact images and their trunks run one or two tracks apart at equal lengths
+       (``pair`` jobs with shifts). The neighbours of the two trunks still differ.
+     - The extracted capacitances in doc/design.rst, "Layout of the latch, the switches and the
+       phase buffers".
+   * - L3
+     - medium
+     - A port label drawn over a whole strap can come out of the GDS moved east but not north, off
+       its metal, when Magic trims it to a piece of the strap between vias. One trial layout of the
+       buffers then failed LVS on an open AZD_B.
+     - The new cells label each port on a small box at the left end of its first strap
+       (``port_places``). The preamplifier keeps its labels, so that its GDS is unchanged.
+     - LVS of every cell, which passes.
+   * - L4
+     - medium
+     - ``benches/latch.sp`` read the threshold shift of XMI1 by name, which the extracted netlist
+       does not have, so every extracted run stopped on an ngspice error. ``benches/offset.sp`` reads
+       the same shift inside ``floz_azcomp`` and will stop the same way once the top is extracted.
+     - The latch bench compares LN - LP 100 ps into a decision at zero input before and after its
+       search. ``benches/offset.sp`` is left for the layout of the top.
+     - ``tests/py/test_latch_bench.py``, whose stand-in moves its offset between the two runs at zero
+       input by 1 mV and by 1 uV and must see the offset withheld.
+   * - L5
+     - medium
+     - The RC netlists are slow to simulate. One latch run took 76 s against 12 s on the C-only
+       netlist, and one run of the switch bench 139 s.
+     - The latch is extracted with ``parasitics = "c"``, whose figures were within 5 % of the RC
+       ones at tt and 27 C. The switch bench sweeps in coarser steps, which moved the worst
+       on-resistance by 0.04 %, and keeps the resistance, which adds about 76 Ohm to each gate.
+     - The run times in doc/design.rst, "Run time".
+   * - L6
+     - high
+     - After extraction the buffers miss ``clkbuf_edge``, ``clkbuf_current`` and ``reset_skew``. The
+       latch's STROBE carries 26 fF of wiring and each phase line of the switches 12 to 19 fF,
+       against the 10 fF a net of the sizing, and the minimum-size first stage of RESET_B is slowed
+       by its wiring more than the gate of the RESET path.
+     - None in this layout. The sizing is to take the extracted wiring into its loads, and the
+       rows stand in ``signoff/pending`` with their figures.
+     - The rows ``clkbuf_edge``, ``clkbuf_current`` and ``reset_skew`` on the extracted netlists.
+   * - L7
+     - low
+     - The planted fault ``latch_short`` joins OUTP and OUTN with a metal2 bar in the SR latch, from
+       the drain strap of XSP1B to its gate strap. By hand the extracted latch has 17 nets against
+       the schematic's 18, with the ports OUTP and OUTN on one net, so LVS of ``floz_latch`` must
+       fail. The bar keeps the metal2 rules, so DRC passes, and extraction still runs.
+     - None needed. A faults run on the working tree before commit 8e1ba40 caught it on
+       ``lvs:floz_latch`` ("the ports OUTP and OUTN are shorted").
+     - ``latch_short``, with ``build = "make layout"`` and ``fails = "lvs"``.

@@ -13,8 +13,8 @@ STAND_IN = os.path.join(ROOT, "tests", "cases", "switches_resistors.sp")
 VDD = 3.3
 
 # the bench's two sweeps
-INPUT_VOLTS = np.arange(101) * 0.01 * VDD
-FEEDBACK_VOLTS = 1.3 + np.arange(56) * 0.02
+INPUT_VOLTS = np.arange(51) * 0.02 * VDD
+FEEDBACK_VOLTS = 1.3 + np.arange(23) * 0.05
 INPUT_GATES = ("sa", "da", "ss", "ds")
 FEEDBACK_GATES = ("fp", "fm", "eq")
 INPUT_FIGURES = {"ron_sa_ohm", "ron_da_ohm", "ron_ss_ohm", "ron_ds_ohm",
