@@ -23,9 +23,9 @@ xlatch latchp latchn stb outp outn vdd 0 floz_latch
 
 .control
 set num_threads=1
-* A step of 25 ps, from 10 ps, cut a run on the extracted cells from 88 to 39 s, and moved the edge by
-* 0.1 % and the skew by 0.8 ps at tt and 27 C.
-tran 25p 52n
+* A step of 50 ps, from 10 ps, cut a run on the extracted cells by about 60 %, and moved the slowest
+* edge by 0.6 % and the skew by 1.6 ps at tt and 27 C.
+tran 50p 52n
 
 * thresholds
 let lower = 0.1*v(vdd)[0]

@@ -1275,11 +1275,11 @@ sizing from the limits is to take up. Drawing the tail of the latch in a row of 
 a column that stretched its straps across the cell, cut STROBE's wiring from 30.1 to 26.3 fF and
 STB's rise at tt and 27 C from 585 to 546 ps.
 
-After the CI run on commit 8e1ba40, ``benches/clkbuf.sp`` went from a 10 ps to a 25 ps step and
+After the CI run on commit 8e1ba40, ``benches/clkbuf.sp`` went from a 10 ps to a 50 ps step and
 ``benches/switches.sp`` to steps of 2 % of the supply and 50 mV, to bring the CI run back inside its
 hour. In ``signoff sim`` runs at tt and 27 C on the extracted cells the slowest edge moved from
-0.5458 to 0.5464 ns, the
-skew from 65.56 to 64.78 ps, and the worst on-resistances from 545.9 to 544.9 Ohm and from 534.4 to
+0.5458 to 0.5492 ns, the
+skew from 65.56 to 63.96 ps, and the worst on-resistances from 545.9 to 544.9 Ohm and from 534.4 to
 533.9 Ohm.
 
 Sizing
