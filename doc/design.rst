@@ -1078,7 +1078,7 @@ Every cell generator sources ``layout/floz_layout.tcl``, which holds what the ce
 units from the kit's generators, metal2 straps over the contacts and gates, row and column plans,
 tap rings and lines, the router (a metal3 drop from each strap to a metal4 trunk of its net), mirror
 images of units and routes, port labels and the GDS. A generator keeps only its cell's floorplan and
-routing order. ``floz_preamp.tcl`` went from 1163 to 228 lines, and a KLayout XOR of its GDS before
+routing order. ``floz_preamp.tcl`` went from 1163 to 220 lines, and a KLayout XOR of its GDS before
 and after the move was empty on every layer, with the same eight labels. Three routing jobs came with
 the new cells. A ``symmetric`` job routes a net that is its own image (STROBE, TAIL and the supplies
 of the latch) with every drop's image on the same trunk. A ``pair`` job with shifts lets the image's
@@ -1278,8 +1278,8 @@ STB's rise at tt and 27 C from 585 to 546 ps.
 After the CI run on commit 8e1ba40, ``benches/clkbuf.sp`` went from a 10 ps to a 50 ps step and
 ``benches/switches.sp`` to steps of 2 % of the supply and 50 mV, to bring the CI run back inside its
 hour. In ``signoff sim`` runs at tt and 27 C on the extracted cells the slowest edge moved from
-0.5458 to 0.5492 ns, the
-skew from 65.56 to 63.96 ps, and the worst on-resistances from 545.9 to 544.9 Ohm and from 534.4 to
+0.5458 to 0.5492 ns and the skew from 65.36 to 63.71 ps. One run of the clock-buffer bench took 60 s
+alone on one core, where its runs in the CI run on commit 8e1ba40 took 137 s on average. The worst on-resistances moved from 545.9 to 544.9 Ohm and from 534.4 to
 533.9 Ohm.
 
 Sizing
@@ -2107,6 +2107,35 @@ typical one.
 
 Run time
 ~~~~~~~~
+
+With the clock-buffer bench at a 50 ps step and the switch bench in steps of 2 % and 50 mV, we ran
+``.ci/run`` on a fresh clone of commit ff84cfa with an empty HOME, next to a copy of shared/ and
+pinned to two cores (``taskset -c 0,1``) while the other six did lighter work. It passed with 802
+tests passed and none failed and ``SIGNOFF OPEN``, and took 57 minutes 27 seconds with the installs.
+``make test`` took 3440 s. The tables took 201 s cold, ``floz size`` 10 s, ``make cosim`` 13 s, the
+Python tests 142 s, the whole ``signoff run`` 2743 s and ``floz check`` 135 s. Inside the sign-off,
+the spec check took 2104 s, the faults check 638 s, pex 31 s, lvs 21 s and drc 15 s. A run of the
+extracted clock-buffer bench took 44 s on average (667 core-seconds for its 15 points), of the switch
+bench 14 s and of the latch bench 7.9 s. The offset rows took 1596 core-seconds, ``preamp_step`` 301
+and ``preamp_cm`` 286. Against the sign-off figures of commit 8e1ba40, the slowest buffer edge moved
+from 0.674 to 0.676 ns, the skew from 79.8 to 78.7 ps, the reset skew from 101.4 to 101.9 ps and the
+current from 138.5 to 138.6 uA, where it now misses at seven points in place of six (sf at 27 C reads
+130.01 uA). The worst on-resistances read 647 and 641 Ohm. The run stays inside the limit of 60
+minutes by 2.5 minutes, and misses the plan's budget of 45 by about 12. The capacitors and the top
+will add their extracted runs in the next issue, so their benches will need to get cheaper there.
+
+With the latch, the switches and the phase buffers drawn, we ran ``.ci/run`` on a fresh clone of
+commit 8e1ba40 with an empty HOME, next to a copy of shared/ and pinned to two cores
+(``taskset -c 0,1``) while the other six ran probe simulations of the same cells. It passed with 802
+tests passed and none failed and ``SIGNOFF OPEN``, but ``make test`` took 4373 s, over the hour. The
+tables took 190 s, the Python tests 148 s, the whole ``signoff run`` 3698 s and ``floz check`` 125 s.
+Inside the sign-off, the spec check took 3058 s, the faults check 638 s, pex 34 s, lvs 23 s and drc
+13 s. The runs of the extracted clock-buffer bench took 137 s each, 2064 core-seconds for its 15
+points, against 75 on the schematic, because the bench loads the buffers with the extracted switches
+and latch and both RC netlists enter its transient. The switch bench took 27 s a run and the latch
+bench, on its C-only netlist, 7.3 s. The offset rows, on the schematic of the top, took 1627
+core-seconds. The faults ``latch_short``, ``diff_spacing`` and ``tail_half_ugf`` each build the four
+layouts.
 
 With the Verilog phase generator, we ran ``.ci/run`` on a fresh clone of commit 24fc7dd with an empty
 HOME, next to a copy of shared/ and pinned to two cores (``taskset -c 0,1``) while the other six did

@@ -553,6 +553,6 @@ These came from the layout library and the layouts of ``floz_latch``, ``floz_swi
        the drain strap of XSP1B to its gate strap. By hand the extracted latch has 17 nets against
        the schematic's 18, with the ports OUTP and OUTN on one net, so LVS of ``floz_latch`` must
        fail. The bar keeps the metal2 rules, so DRC passes, and extraction still runs.
-     - None needed. A faults run on the working tree before commit 8e1ba40 caught it on
+     - None needed. The faults check of the CI run on commit 8e1ba40 caught it on
        ``lvs:floz_latch`` ("the ports OUTP and OUTN are shorted").
      - ``latch_short``, with ``build = "make layout"`` and ``fails = "lvs"``.
