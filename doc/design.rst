@@ -1128,9 +1128,10 @@ of a well edge.
 
 Every pair of nets is routed as images. XP and XN, LP and LN, and the other pairs cross the axis,
 so their trunks run one or two tracks apart and only their drops are exact images. STROBE, TAIL, VDD
-and VSS are routed as their own images. The first draw routed these four freely, and its extracted
-latch decided the same way at +60 and -60 mV, out of the bisection's range. With STROBE symmetric
-the offset at tt and 27 C read 43.8 mV, and LN then carried 2.2 fF more to VDD than LP. Scaling that
+and VSS are routed as their own images. The figures of this paragraph up to the CI run come from
+``signoff sim`` runs of ``benches/latch.sp`` at tt and 27 C on intermediate draws, which are not kept.
+The first draw routed these four freely, and its extracted latch decided the same way at +60 and
+-60 mV, out of the bisection's range. With STROBE symmetric the offset read 43.8 mV, and LN then carried 2.2 fF more to VDD than LP. Scaling that
 capacitance down alone moved the offset to 15.1 mV, so the latch's regeneration nodes are sensitive
 to about 13 mV a femtofarad. With all four symmetric the offset reads -4.30 to -0.01 mV over the
 15 points of the CI run on commit 8e1ba40, and its 40 samples have a mean of -3.50 mV. The row ``latch_offset`` holds the sigma of the 40 samples,
@@ -1138,8 +1139,9 @@ which does not see this mean. The top's offset rows will, divided by the preampl
 strobe. The straps of the pair halves and of the reset devices reach 1.4 and 2.0 um past their
 units, because these narrow units carry five and three nets.
 
-The latch is extracted without resistance (``parasitics = "c"`` in ``signoff/azcomp.toml``). One run
-of ``benches/latch.sp`` at tt and 27 C took 76 s on the RC netlist and 12 s on the C-only one, with
+The latch is extracted without resistance (``parasitics = "c"`` in ``signoff/azcomp.toml``). One
+``signoff sim`` run of ``benches/latch.sp`` at tt and 27 C on the committed draw took 76 s on the RC
+netlist and 12 s on the C-only one, with
 a time constant of 138.1 against 132.5 ps, a delay of 1.401 against 1.332 ns and an offset of -3.32
 against -2.92 mV. The row needs 55 runs.
 
@@ -1154,17 +1156,19 @@ PHI_SMP gate's source goes to INN where the signal side's goes to INP. AP and AM
 routed as exact images. The feedback gates put g+ and g- on the strap away from their PHI_AZ gate
 strap. The equalizer is split about the axis into two images with g+ and g- swapped, so that GP and
 GM route as images as well, their trunks one track apart. Its nmos keeps three fingers in each half at
-2.5 um. After extraction GP carries 28.1 fF of wiring and GM 27.8 fF, and AP 25.8 fF against 25.7 fF
-on AM.
+2.5 um. In the extracted netlist of the clock-buffer bench's runs in the CI run on commit 8e1ba40, GP
+carries 28.1 fF of wiring and GM 27.8 fF, and AP 25.8 fF against 25.7 fF on AM.
 
 GP and GM keep 3.0 um on metal3 and metal4 from every phase line (``keep_apart``), the most that
 routes, since one feedback unit holds a GP drop and a PHI_AZ drop. Closer approaches remain where the
 devices set them. Inside the equalizer the GP and GM straps sit 0.14 um from the RESET strap
 (0.185 um from RESET_B in the pmos), at the ends of the equalizer's pmos straps they come within
 0.44 um of the neighbouring PHI_AZ_B strap, and each of their drops crosses the PHI_AZ, PHI_AZD and
-PHI_SMP trunks once. The same holds for GP and GM alike, and each sees 1.2 fF from PHI_AZ.
+PHI_SMP trunks once. The same holds for GP and GM alike, and each sees 1.2 fF from PHI_AZ in a
+signoff pex run of the committed draw. The distances were read off the generator's shapes.
 
-The extracted switches, with their resistor network, took 139 s a run of ``benches/switches.sp`` at
+In ``signoff sim`` runs at tt and 27 C, the extracted switches, with their resistor network, took 139 s
+a run of ``benches/switches.sp`` at
 its former steps of 0.2 % of the supply and 5 mV, so the bench now sweeps in steps of 2 % and 50 mV
 (19 s a run). The worst on-resistance at tt and 27 C moved by 0.2 %. The wiring adds about 76 Ohm to
 each gate's 469 Ohm at tt and 27 C.
@@ -1273,7 +1277,7 @@ and 125 C to 17 ps. Thinner straps, narrower slots and tighter rings moved it fr
 that draw. The fix is in the sizing, with the wiring of the drawn cells in the loads, which the
 sizing from the limits is to take up. Drawing the tail of the latch in a row of its own, in place of
 a column that stretched its straps across the cell, cut STROBE's wiring from 30.1 to 26.3 fF and
-STB's rise at tt and 27 C from 585 to 546 ps.
+STB's rise at tt and 27 C from 585 to 546 ps. Both pairs of figures come from ``signoff sim`` runs of the clock-buffer bench at tt and 27 C before and after that change.
 
 After the CI run on commit 8e1ba40, ``benches/clkbuf.sp`` went from a 10 ps to a 50 ps step and
 ``benches/switches.sp`` to steps of 2 % of the supply and 50 mV, to bring the CI run back inside its

@@ -116,12 +116,7 @@ proc latch::main {} {
         lappend jobs [list symmetric $net $axis $rule(net_band)]
     }
     lappend jobs [list symmetric VSS $axis $rule(vss_band) $sides $sides]
-    set apart [route_and_draw $jobs $::output]
-    foreach pair $apart {
-        if {[lindex $pair 0] in {XP LP}} {
-            error "[lindex $pair 0] and [lindex $pair 1] found no mirror-image route"
-        }
-    }
+    route_and_draw $jobs $::output {XP LP}
 
     label_ports $ports [port_places $ports]
     write_gds $::output

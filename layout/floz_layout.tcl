@@ -4,18 +4,7 @@
 
 source [file join [file dirname [file normalize [info script]]] netlist_sizes.tcl]
 
-namespace eval layout {
-    variable devices [dict create]
-    variable units [dict create]
-    variable order {}
-    variable straps {}
-    variable metal3 {}
-    variable metal4 {}
-    variable pending {}
-    variable extent {}
-    variable blocked [dict create]
-    variable keep_apart {}
-}
+namespace eval layout {}
 
 # Spacings and sizes (um), which a generator may override
 array set rule {
@@ -56,6 +45,7 @@ proc layout::reset {} {
     variable blocked [dict create]
     variable keep_apart {}
 }
+layout::reset
 
 # Drawing helpers
 
@@ -1342,8 +1332,9 @@ proc layout::frame {nmos pmos {upper ""}} {
 }
 
 # Route the jobs and draw, or write CELL_debug.gds beside the output when
-# LAYOUT_DEBUG is set and stop
-proc layout::route_and_draw {jobs output} {
+# LAYOUT_DEBUG is set and stop. A pair whose first net is in required must
+# come out as images.
+proc layout::route_and_draw {jobs output {required {}}} {
     if {[catch {route_all $jobs} apart]} {
         set message $apart
         if {[info exists ::env(LAYOUT_DEBUG)]} {
@@ -1354,6 +1345,11 @@ proc layout::route_and_draw {jobs output} {
         error $message
     }
     draw_routes
+    foreach pair $apart {
+        if {[lindex $pair 0] in $required} {
+            error "[lindex $pair 0] and [lindex $pair 1] found no mirror-image route"
+        }
+    }
     return $apart
 }
 

@@ -85,12 +85,7 @@ proc switches::main {} {
     keep_apart {GP GM} $phases $rule(apart)
     set jobs [list [list pair AP AM x $axis {0 0.8 -0.8 1.6 -1.6}] [list pair OM OP x $axis] \
         [list pair GP GM x $axis {0.8 -0.8 1.2 -1.2 1.6 -1.6}]]
-    set apart [route_and_draw $jobs $::output]
-    foreach pair $apart {
-        if {[lindex $pair 0] in {AP GP}} {
-            error "[lindex $pair 0] and [lindex $pair 1] found no mirror-image route"
-        }
-    }
+    route_and_draw $jobs $::output {AP GP}
 
     label_ports $ports [port_places $ports]
     write_gds $::output
