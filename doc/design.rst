@@ -38,7 +38,7 @@ The ports are in the order of the subcircuit line.
      - description
    * - INP, INN
      - input
-     - signal inputs, 0 to VDD
+     - signal inputs, 0 to VDD, from a low-impedance source (see "Residual offset")
    * - PHI_AZ, PHI_AZD, PHI_SMP, STROBE
      - input
      - phases from VSS to VDD, buffered inside the block, with edges of at most 0.3 ns. PHI_AZ falls
@@ -804,6 +804,10 @@ held through the search. The bench still reads XMI1's threshold shift at the fir
 withholds the figure if they differ, and it withholds it as well if a step ends undecided. A trip
 point beyond +-8 mV reads as the range end and sets ``offset_at_range_end``. One such sample among
 40 gives a 3 sigma of at least 3.8 mV, so it fails the row by itself.
+
+The offset rows hold for ideal sources at INP and INN. A source impedance shifts the trip point by the
+kick, because INN carries more switch gates than INP. On the kickback row's source of 10 kOhm with
+1 pF at each pin, the offset row fails.
 
 The rows hold on the schematic with a margin of five at every point. The table gives the signoff run
 of the CI run on commit cae1960, 40 samples at each point, with seeds 1 to 40.

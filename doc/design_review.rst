@@ -662,7 +662,7 @@ changed netlists. That review ran its own simulations on a copy of the tree, out
      - A source impedance on one input only shifts the trip point by the kick. INP through 10 kOhm and
        1 pF with INN ideal moved the trip point to +2.65 mV with the swap, and +6.01 mV with a- on INN
        and no dummies, against 0.015 mV with both sources ideal.
-     - None yet. The condition belongs on the datasheet, and a smaller kick shrinks it.
+     - The port table and "Residual offset" name the condition.
      - Not covered.
    * - N6
      - low
